@@ -1,0 +1,48 @@
+* Lucimo bench surroundings shared by the whole-modulator benches: the macro,
+* its references, bias, input, clock, reset and trim pins. The deck that
+* includes this file supplies VDD, xin, code and trst.
+
+.model clkgen_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lucimo_clkgen.vvp"] delay=10p
+
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+.include circuits/lucimo_core.sp
+
+XDUT VDD 0 VINP VINN VCM VREFP VREFN IBIAS CLK RSTN TR0 TR1 TR2 TR3 TEN DOUT lucimo_core
+
+* references from a bench buffer with decoupling
+VVCM VCMS 0 0.5
+RVCM VCMS VCM 10
+CVCM VCM 0 100p
+VVRP VRPS 0 0.85
+RVRP VRPS VREFP 10
+CVRP VREFP 0 100p
+VVRN VRNS 0 0.15
+RVRN VRNS VREFN 10
+CVRN VREFN 0 100p
+
+* bias current from the bench, with its source impedance
+IBS VDD IBIAS 5u
+RIBS VDD IBIAS 20meg
+
+* differential DC input from the sensor buffer
+VINPS VINPSRC 0 {0.5 + 0.25*xin}
+RINP VINPSRC VINP 100
+VINNS VINNSRC 0 {0.5 - 0.25*xin}
+RINN VINNSRC VINN 100
+
+* 20 MHz clock and reset
+VCLK CLKS 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+RCLK CLKS CLK 50
+VRST RSTS 0 pwl(0 0 {trst} 0 {trst + 1n} {vdd})
+RRST RSTS RSTN 1k
+
+* trim code and trim mode, static
+VTR0 TR0 0 {vdd*(code - 2*floor(code/2))}
+VTR1 TR1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VTR2 TR2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VTR3 TR3 0 {vdd*floor(code/8)}
+VTEN TEN 0 0
+
+* DOUT into the next chip's input
+CDOUT DOUT 0 50f

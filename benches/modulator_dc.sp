@@ -1,0 +1,90 @@
+Lucimo modulator_dc: whole modulator on transistors with a DC input
+* The modulator starts from its DC-balanced voltages, settles 40 periods and is
+* read over 256 periods; scripts/dc_error.py turns the bitstream into the figures.
+
+.param xin=0
+.param code=6
+.param fs=5e6
+.param tfirst=100.5n
+.param tstart={tfirst + 40/fs}
+.param tstop={tstart + 256/fs + 150n}
+
+.param trst=80n
+.include benches/lucimo_harness.sp
+
+* supply with its bond wire resistance
+VSUP VSUPPLY 0 {vdd}
+RSUP VSUPPLY VDD 0.5
+CDEC VDD 0 1n
+
+* replicas of the DAC's R and the input R0 + R1, measured at this corner
+XRREP RREP 0 0 rppd w=1u l=37.76u b=9
+VRREP RREP 0 1
+XRIN1 RIN RINM 0 rppd w=1u l=37.76u b=9
+XRIN2 RINM 0 0 rppd w=1u l=37.76u b=9
+VRIN RIN 0 1
+
+* replica DAC on its own supply and references, LP nodes held at VCM: the charge
+* it takes from VREFP per period gives the effective C_s with its switch junctions
+XDACREP VDDREP 0 REFPREP REFNREP VCM RP1P RP1PB RP1N RP1NB RP2 RP2B VCM VCM lpsc_dac
+VDDREP VDDREP 0 {vdd}
+VREFPREP REFPREP 0 0.85
+VREFNREP REFNREP 0 0.15
+VRP1P RP1P 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.6n 200n)
+VRP1PB RP1PB 0 pulse({vdd} 0 50n 0.2n 0.2n 49.6n 200n)
+VRP1N RP1N 0 0
+VRP1NB RP1NB 0 {vdd}
+VRP2 RP2 0 pulse(0 {vdd} 125n 0.2n 0.2n 99.6n 200n)
+VRP2B RP2B 0 pulse({vdd} 0 125n 0.2n 0.2n 99.6n 200n)
+
+VXIN XINN 0 {xin}
+RXIN XINN 0 1meg
+VFS FSN 0 {fs}
+RFS FSN 0 1meg
+VTS TSN 0 {tstart}
+RTS TSN 0 1meg
+VTE TSTOPN 0 {tstop}
+RTE TSTOPN 0 1meg
+
+* DC-balanced start: LP nodes at VCM +- Vin/4, integrators at VCM
+.ic v(xdut.xi1.lpp)={0.5 + 0.125*xin} v(xdut.xi1.lpn)={0.5 - 0.125*xin}
++ v(xdut.xi1.ap)={0.5 + 0.125*xin} v(xdut.xi1.an)={0.5 - 0.125*xin}
++ v(xdut.v1p)=0.5 v(xdut.v1n)=0.5 v(xdut.v2p)=0.5 v(xdut.v2n)=0.5
+
+.option method=trap reltol=1e-3
+.tran 1n {tstop} 0 2n
+.control
+* XSPICE would force trtol to 1 and triple the time points; the default serves
+set xtrtol=7
+save v(dout) i(vsup) i(vrrep) i(vrefprep) i(vrin) v(xinn) v(fsn) v(tsn) v(tstopn) v(vsupply) v(vrefp) v(vrefn)
+run
+let t_start = v(tsn)[0]
+let t_stop = v(tstopn)[0]
+meas tran isup avg i(vsup) from=$&t_start to=$&t_stop
+meas tran vrefp_v avg v(vrefp) from=$&t_start to=$&t_stop
+meas tran vrefn_v avg v(vrefn) from=$&t_start to=$&t_stop
+meas tran irrep avg i(vrrep) from=100n to=900n
+meas tran iqrep avg i(vrefprep) from=200n to=2200n
+meas tran irin avg i(vrin) from=100n to=900n
+let vsup_v = v(vsupply)[0]
+let power_uw = abs(isup)*vsup_v*1e6
+echo "power_uw = $&power_uw"
+let fs_hz = v(fsn)[0]
+let r_ohm = 1/abs(irrep)
+let cs_f = abs(iqrep)/(fs_hz*(0.85 - 0.5))
+let rin_ohm = 1/abs(irin)
+let vin_v = 0.5*v(xinn)[0]
+echo "vdd = $&vsup_v" > dc_setup.txt
+echo "vin_v = $&vin_v" >> dc_setup.txt
+echo "vrefp_v = $&vrefp_v" >> dc_setup.txt
+echo "vrefn_v = $&vrefn_v" >> dc_setup.txt
+echo "r_ohm = $&r_ohm" >> dc_setup.txt
+echo "cs_f = $&cs_f" >> dc_setup.txt
+echo "rin_ohm = $&rin_ohm" >> dc_setup.txt
+echo "fs_hz = $&fs_hz" >> dc_setup.txt
+echo "t_start_s = $&t_start" >> dc_setup.txt
+echo "periods = 256" >> dc_setup.txt
+echo "t_sample_s = 125e-9" >> dc_setup.txt
+wrdata dout.data v(dout)
+.endc
+.end

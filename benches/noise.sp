@@ -1,0 +1,91 @@
+Lucimo noise: input noise of integrator 1 from 1 Hz to 50 kHz, an estimate
+* .noise of integrator 1 (OTA1, the input, DAC and resonator resistors) with its
+* switches held in phi2, plus kT/C_s of the DAC added as the noise of R_eq = T_s/C_s
+* (paper, section IV.A). ngspice has no periodic noise analysis, so this is an
+* estimate of the clocked circuit, not a measurement of it.
+
+.param code=6
+.include circuits/integrator1.sp
+
+XI1 VDD 0 VCM IB VINP VINN VREFP VREFN PHI1 PHI1B PHI2 PHI2B PHI1P PHI1PB PHI1N PHI1NB
++ PILOT TEN T0 T1 T2 T3 VCM VCM V1P V1N integrator1
+
+VSUP VDD 0 {vdd}
+VVCM VCM 0 0.5
+VVRP VREFP 0 0.85
+VVRN VREFN 0 0.15
+
+* bias through a PMOS mirror, as in the core
+IREF PMIR 0 2.5u
+XMB1 PMIR PMIR VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB2 IB PMIR VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* switches held in phi2: C_s on the LP nodes, CMFB sense capacitors across the outputs
+VPHI1 PHI1 0 0
+VPHI1B PHI1B 0 {vdd}
+VPHI2 PHI2 0 {vdd}
+VPHI2B PHI2B 0 0
+VPHI1P PHI1P 0 0
+VPHI1PB PHI1PB 0 {vdd}
+VPHI1N PHI1N 0 0
+VPHI1NB PHI1NB 0 {vdd}
+VPIL PILOT 0 0
+VTEN TEN 0 0
+VT0 T0 0 {vdd*(code - 2*floor(code/2))}
+VT1 T1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VT2 T2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
+VT3 T3 0 {vdd*floor(code/8)}
+
+* The CMFB sense node has no DC path with the switches static; 1 kOhm to the
+* output common mode gives the operating point its switched-capacitor steady state.
+BCMDC V1P XI1.XOTA.VCM_SENSE i=(v(V1P)/2+v(V1N)/2-v(XI1.XOTA.VCM_SENSE))*1m
+
+* Without the modulator loop the integrator has no DC feedback. An ideal
+* differential servo through 1 GH into the input pins closes it at DC and is
+* open above 1 Hz; it leaves the common mode to the CMFB. The signal enters
+* through 1 F, a short in the band.
+VSIG SIGP SIGN dc 0 ac 1
+LREF SIGN VCM 1e9
+CINP SIGP VINP 1
+CINN SIGN VINN 1
+EFBP FBP VCM V1P V1N 0.5
+EFBN FBN VCM V1N V1P 0.5
+LFBP FBP VINP 1e9
+LFBN FBN VINN 1e9
+
+* replica of the drawn C_s for the kT/C_s term at this corner (its switch
+* junctions, about 4% more, are left out)
+XCREP CREP 0 cap_cmim w=35.69u l=35.69u
+VCREP CREP 0 dc 0 ac 1
+
+* rppd noise check: the short-circuit current noise of a 100 kOhm replica,
+* read through an ideal transresistance, must be 4kT/R
+XRNZ RNZS RNZO 0 rppd w=1u l=37.76u b=9
+VRNZ RNZS 0 dc 0 ac 1
+VRNZO RNZO 0 0
+HRNZ RNZV 0 VRNZO 1
+RRNZ RNZV 0 1e12
+
+.control
+let kelvin = $temp + 273.15
+ac lin 1 1e6 1e6
+let cs_f = abs(imag(i(vcrep)))/(2*pi*1e6)
+let rnz_ohm = 1/abs(real(i(vrnz)))
+
+* rppd must make noise in .noise, or the figure below is meaningless
+noise v(RNZV) vrnz lin 2 1e3 2e3
+let rppd_noise_ratio = noise1.onoise_spectrum[0]^2*ac1.rnz_ohm/(4*1.380649e-23*ac1.kelvin)
+echo "rppd_noise_ratio = $&rppd_noise_ratio"
+
+noise v(V1P,V1N) vsig dec 40 1 50e3
+let circuit_v2 = inoise_total^2
+let req = 1/(ac1.cs_f*5e6)
+let ktc_v2 = 2*4*1.380649e-23*ac1.kelvin*req*50e3
+let input_uvrms = sqrt(circuit_v2 + ktc_v2)*1e6
+let ktc_uvrms = sqrt(ktc_v2)*1e6
+let circuit_uvrms = sqrt(circuit_v2)*1e6
+echo "circuit_uvrms = $&circuit_uvrms"
+echo "ktc_uvrms = $&ktc_uvrms"
+echo "input_uvrms = $&input_uvrms"
+.endc
+.end

@@ -1,0 +1,79 @@
+ota2 open-loop gain, bandwidth, supply current and output common mode
+
+.param vdd=1.2
+.option method=gear reltol=1e-4
+
+* supplies and references
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VDDC vddc 0 {vdd}
+VCMS vcm_src 0 0.5
+RVCM vcm_src vcm 100
+
+* bias current through a PMOS mirror
+IREF pmirror 0 2.5u
+XPB1 pmirror pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPB2 ibias pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+
+* clock phases through standard cells
+* Phi2 is asserted at time zero, so the operating point and .ac see the sense capacitors
+* across the outputs and the phi1 switches open.
+VP1 p1src 0 pulse(0 {vdd} 50n 1n 1n 49n 200n)
+VP2 p2src 0 pulse(0 {vdd} 25n 1n 1n 99n 200n)
+XB1 phi1 p1src vddc 0 sg13g2_buf_2
+XI1 phi1b p1src vddc 0 sg13g2_inv_2
+XI2 phi2 p2src vddc 0 sg13g2_inv_2
+XB2 phi2b p2src vddc 0 sg13g2_buf_2
+
+* input through 100 kOhm
+* The differential output is fed back to the inputs through 1 kH, which sets the DC point. The
+* gain is read as the ratio of output to input, so the feedback does not enter it.
+VIN vinp_src vcm dc 0 ac 0.5
+EIN vinn_src vcm vinp_src vcm -1
+XRSP vinp_src inp 0 rppd w=1u l=384u b=0
+XRSN vinn_src inn 0 rppd w=1u l=384u b=0
+EFBP fbp vcm outn outp 0.5
+EFBN fbn vcm outp outn 0.5
+LFBP fbp inp 1e3
+LFBN fbn inn 1e3
+
+XDUT vdda 0 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota2
+
+* CMFB node at DC
+* The sense node has no DC path in any static phase, and switch leakage at hot corners moves it.
+* The operating point and .ac therefore tie it to the output common mode (its switched-capacitor
+* steady state) through 1 kOhm, and the tie opens 100 ns into a transient.
+BCMDC outp xdut.vcm_sense i=(v(outp)/2+v(outn)/2-v(xdut.vcm_sense))*(time<100n ? 1m : 0)
+
+* integrator load: C2 into the virtual ground, Rg, comparator input, wiring
+XC2P outp vcm cap_cmim w=36.5u l=36.5u
+XC2N outn vcm cap_cmim w=36.5u l=36.5u
+XRGP outp vcm 0 rppd w=1u l=1538u b=0
+XRGN outn vcm 0 rppd w=1u l=1538u b=0
+XCCMPP outp 0 cap_cmim w=4.5u l=4.5u
+XCCMPN outn 0 cap_cmim w=4.5u l=4.5u
+XCWP outp 0 cparasitic c=30f
+XCWN outn 0 cparasitic c=30f
+
+.control
+ac dec 50 1 1g
+let gain = (v(outp)-v(outn))/(v(inp)-v(inn))
+let gain_db = db(gain)
+meas ac a0_db find gain_db at=10
+meas ac gbw find frequency when gain_db=0 cross=1
+let gbw_mhz = gbw/1e6
+let phase_deg = 180/pi*cph(gain)
+meas ac phase_at_gbw find phase_deg at=gbw
+echo "a0_db = $&a0_db"
+echo "gbw_mhz = $&gbw_mhz"
+echo "phase_at_gbw_deg = $&phase_at_gbw"
+
+tran 0.5n 3u
+meas tran idd avg i(vdda) from=2u to=3u
+let outcm = (v(outp)+v(outn))/2
+meas tran vocm avg outcm from=2u to=3u
+let idd_ua = -idd*1e6
+echo "idd_ua = $&idd_ua"
+echo "vocm_v = $&vocm"
+.endc
+.end

@@ -1,0 +1,161 @@
+Trim bank capacitance per code and pilot bridge residue
+
+.option method=gear reltol=1e-4
+.csparam vhigh = {vdd}
+
+Vdd vdd 0 {vdd}
+Vcm vcm 0 0.5
+
+* shared trim code, set from the control block
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+Vt3 t3 0 0
+
+* C1 bank (cnom 8 pF): B driven, A held at the summing-node level
+Vb b 0 0.5 ac 1
+Va a 0 0.5
+Xbank a b vdd 0 t0 t1 t2 t3 trim_bank cnom=8p
+
+* C2 bank (cnom 2 pF) on the same drive
+Va2 a2 0 0.5
+Xbank2 a2 b vdd 0 t0 t1 t2 t3 trim_bank cnom=2p
+
+* C1 bank driven from A, to split off the capacitance from A to ground
+Vad ad 0 0.5 ac 1
+Vbh bh 0 0.5
+Xbanka ad bh vdd 0 t0 t1 t2 t3 trim_bank cnom=8p
+
+* phases through kit buffers: phi1 50 to 100 ns, phi2 125 to 225 ns
+Vs1 s1 0 pulse(0 {vdd} 50n 0.3n 0.3n 50n 200n)
+Vs2 s2 0 pulse(0 {vdd} 125n 0.3n 0.3n 100n 200n)
+Xb1 phi1 s1 vdd 0 sg13g2_buf_4
+Xi1 phi1b s1 vdd 0 sg13g2_inv_4
+Xb2 phi2 s2 vdd 0 sg13g2_buf_4
+Xi2 phi2b s2 vdd 0 sg13g2_inv_4
+
+* bridge in trim mode, summing nodes held at VCM; pilot high until 710 ns
+Vpil spil 0 pwl(0 {vdd} 710n {vdd} 710.3n 0)
+Xbpil pilot spil vdd 0 sg13g2_buf_1
+Vbp bp 0 0.5
+Vbn bn 0 0.5
+Xbridge vdd 0 vcm pilot vdd phi1 phi1b phi2 phi2b t0 t1 t2 t3 bp bn pilot_bridge
+
+* bridge disabled, for its leakage and load on the summing node
+Vop op 0 0.5 ac 1
+Von on 0 0.5
+Xbridgeoff vdd 0 vcm 0 0 phi1 phi1b phi2 phi2b t0 t1 t2 t3 op on pilot_bridge
+
+.control
+let w = 2*pi*1e6
+let cab = vector(16)
+let cab2 = vector(16)
+let cavss = vector(16)
+let residue = vector(16)
+let cop = vector(1)
+let code = 0
+while code lt 16
+  let b0 = code - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8)
+  let v0 = b0*vhigh
+  let v1 = b1*vhigh
+  let v2 = b2*vhigh
+  let v3 = b3*vhigh
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+
+  * capacitance at 1 MHz
+  ac lin 1 1meg 1meg
+  let cab[code] = imag(i(va))/w
+  let cab2[code] = imag(i(va2))/w
+  let cavss[code] = (-imag(i(vad)) - imag(i(vbh)))/w
+  let cop[0] = -imag(i(vop))/w
+  destroy
+
+  * bridge residue at every third code: half the change of differential
+  * current with the pilot
+  if code - 3*floor(code/3) lt 0.5
+    tran 0.2n 1.35u 0 1n
+    meas tran ihp avg i(vbp) from=300n to=700n
+    meas tran ihn avg i(vbn) from=300n to=700n
+    meas tran ilp avg i(vbp) from=900n to=1300n
+    meas tran iln avg i(vbn) from=900n to=1300n
+    let residue[code] = ((ihp - ihn) - (ilp - iln))/2
+    destroy
+  end
+  let code = code + 1
+end
+
+let c_code0_pf = cab[0]*1e12
+let c_code15_pf = cab[15]*1e12
+echo "c_code0_pf = $&c_code0_pf"
+echo "c_code15_pf = $&c_code15_pf"
+let c2_code0_pf = cab2[0]*1e12
+let c2_code15_pf = cab2[15]*1e12
+echo "c2_code0_pf = $&c2_code0_pf"
+echo "c2_code15_pf = $&c2_code15_pf"
+
+* steps relative to cnom, taken as C(code) at 6.43 on the ideal line
+let cnom = cab[0]/0.82
+let cnom2 = cab2[0]/0.82
+let steps = vector(15)
+let steps2 = vector(15)
+let k = 0
+while k lt 15
+  let steps[k] = (cab[k+1] - cab[k])/cnom*100
+  let steps2[k] = (cab2[k+1] - cab2[k])/cnom2*100
+  let k = k + 1
+end
+let step_max_rel_pct = vecmax(steps)
+let step_min_rel_pct = vecmin(steps)
+let step2_max_rel_pct = vecmax(steps2)
+let monotonic = (vecmin(steps) gt 0) * (vecmin(steps2) gt 0)
+echo "step_max_rel_pct = $&step_max_rel_pct"
+echo "step_min_rel_pct = $&step_min_rel_pct"
+echo "step2_max_rel_pct = $&step2_max_rel_pct"
+echo "monotonic = $&monotonic"
+
+* A to ground: code 0 has every unit off, code 15 every unit on
+let ca_vss_code0_ff = cavss[0]*1e15
+let off_unit_ca_ff = (cavss[0] - cavss[15])/15*1e15
+echo "ca_vss_code0_ff = $&ca_vss_code0_ff"
+echo "off_unit_ca_ff = $&off_unit_ca_ff"
+
+* bridge: zero of a straight-line fit of residue against code
+let sx = 0
+let sy = 0
+let sxx = 0
+let sxy = 0
+let k = 0
+while k lt 16
+  let sx = sx + k
+  let sy = sy + residue[k]
+  let sxx = sxx + k*k
+  let sxy = sxy + k*residue[k]
+  let k = k + 3
+end
+let slope = (6*sxy - sx*sy)/(6*sxx - sx*sx)
+let intercept = (sy - slope*sx)/6
+let bridge_zero_code = -intercept/slope
+let residue_code0_na = residue[0]*1e9
+let residue_code15_na = residue[15]*1e9
+let residue_step_na = slope*1e9
+echo "bridge_zero_code = $&bridge_zero_code"
+echo "residue_code0_na = $&residue_code0_na"
+echo "residue_code15_na = $&residue_code15_na"
+echo "residue_step_na = $&residue_step_na"
+
+* disabled bridge: load and leakage on the summing nodes
+let bridge_off_cap_ff = cop*1e15
+echo "bridge_off_cap_ff = $&bridge_off_cap_ff"
+op
+let lk = abs(i(vop)) + abs(i(von))
+let lkmax = 0.5*(abs(i(vop)) + abs(i(von)) + abs(abs(i(vop)) - abs(i(von))))
+let bridge_off_leak_na = lkmax*1e9
+echo "bridge_off_leak_na = $&bridge_off_leak_na"
+.endc
+.end

@@ -1,0 +1,56 @@
+* Lucimo integrator 1: input low-pass filter, LPSC-DAC, OTA1 with its trimmed
+* feedback network, the resonator resistors from integrator 2 and the pilot bridge
+.subckt integrator1 VDD VSS VCM IBIAS VINP VINN VREFP VREFN
++ PHI1 PHI1B PHI2 PHI2B PHI1P PHI1PB PHI1N PHI1NB PILOT TRIM_EN
++ T0 T1 T2 T3 V2P V2N V1P V1N
+
+* input low-pass filter, R0 then C_lp,in then R1
+XR0P VINP AP VSS rppd w=1u l=37.76u b=9     $ 100 kOhm: R_in = R0 + R1 = R + T_s/C_s
+XR0N VINN AN VSS rppd w=1u l=37.76u b=9
+XCLINA AP AN cap_cmim w=46u l=46u            $ 4 x 3.18 pF = 12.7 pF: (R0 || R1) C_lp,in,se = tau_c
+XCLINB AP AN cap_cmim w=46u l=46u
+XCLINC AN AP cap_cmim w=46u l=46u            $ half the units reversed so both lines see the same plate parasitics
+XCLIND AN AP cap_cmim w=46u l=46u
+XR1P AP S1P VSS rppd w=1u l=37.76u b=9       $ 100 kOhm, R1 = R for the least noise (paper, section IV.A)
+XR1N AN S1N VSS rppd w=1u l=37.76u b=9
+
+* LPSC-DAC; its P output feeds the N summing node so that a one subtracts
+XDAC VDD VSS VREFP VREFN VCM PHI1P PHI1PB PHI1N PHI1NB PHI2 PHI2B LPP LPN lpsc_dac
+XRP LPP S1N VSS rppd w=1u l=37.76u b=9       $ R = 100 kOhm, tau = R C_lp,se = 2.55 us
+XRN LPN S1P VSS rppd w=1u l=37.76u b=9
+
+* resonator feedback from integrator 2, cross-coupled for negative feedback
+* Rg = 13.1 MOhm would take 50 000 squares, so it is a T: 1 M + 1 M with 89.9 k to VCM.
+XRGAP V2P GTP VSS rppd w=1u l=37.64u b=99   $ 1 MOhm arm
+XRGBP GTP S1N VSS rppd w=1u l=37.64u b=99   $ 1 MOhm arm, its noise current is a tenth of R1's
+XRGSP GTP VCM VSS rppd w=1u l=33.81u b=9    $ 89.9 kOhm: 2 M + 1 M x 1 M / 89.9 k = 13.1 MOhm
+XRGAN V2N GTN VSS rppd w=1u l=37.64u b=99
+XRGBN GTN S1P VSS rppd w=1u l=37.64u b=99
+XRGSN GTN VCM VSS rppd w=1u l=33.81u b=9
+
+* OTA1, summing nodes on the inverting side of each half
+XOTA VDD VSS S1N S1P V1P V1N VCM IBIAS PHI1 PHI1B PHI2 PHI2B ota1
+
+* trimmed C1 and the compensating-zero resistor Rz
+XC1P S1P XP VDD VSS T0 T1 T2 T3 trim_bank cnom=8p      $ 8 pF nominal, 6.56 pF fixed and 4 bits of 224 fF
+XC1N S1N XN VDD VSS T0 T1 T2 T3 trim_bank cnom=8p
+XRZP XP V1P VSS rppd w=1u l=36.30u b=11     $ Rz = 115.6 kOhm: tau_c = 0.925 us solves the loop with the 125 ns delay
+XRZN XN V1N VSS rppd w=1u l=36.30u b=11
+
+* trim-mode pilot bridge
+XPB VDD VSS VCM PILOT TRIM_EN PHI1 PHI1B PHI2 PHI2B T0 T1 T2 T3 S1P S1N pilot_bridge
+
+* estimated wire loads
+XWS1P S1P VSS cparasitic c=30f
+XWS1N S1N VSS cparasitic c=30f
+XWLPP LPP VSS cparasitic c=40f
+XWLPN LPN VSS cparasitic c=40f
+XWAP AP VSS cparasitic c=40f
+XWAN AN VSS cparasitic c=40f
+XWXP XP VSS cparasitic c=20f
+XWXN XN VSS cparasitic c=20f
+XWGTP GTP VSS cparasitic c=60f
+XWGTN GTN VSS cparasitic c=60f
+XWV1P V1P VSS cparasitic c=40f
+XWV1N V1N VSS cparasitic c=40f
+.ends integrator1

@@ -1,0 +1,87 @@
+* ota1: fully differential two-stage Miller OTA with switched-capacitor CMFB
+
+.subckt ota1 VDD VSS INP INN OUTP OUTN VCM IBIAS PHI1 PHI1B PHI2 PHI2B
+
+* bias, 2.5 uA per 5u/2u NMOS unit
+XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=2 as=2.6p ad=1.5p ps=14u pd=10.6u
+XMR pbias IBIAS VSS VSS sg13_lv_nmos w=10u l=4u ng=2 as=2.6p ad=1.5p ps=14u pd=10.6u
+XMPR pbias pbias VDD VDD sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XMT tail IBIAS VSS VSS sg13_lv_nmos w=110u l=4u ng=22 as=19p ad=17p ps=130u pd=120u
+XMPC ncasc pbias VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.7p ad=0.7p ps=4.7u pd=4.7u
+XMNC ncasc ncasc VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+
+* input pair, 100 um2 each for offset and flicker noise
+* The area is held at its minimum because the gate capacitance loads the integrator's
+* summing node, whose pole sets the phase margin.
+XM1P gp INP tail VSS sg13_lv_nmos w=50u l=2u ng=5 as=10.2p ad=10.2p ps=62u pd=62u
+XM1N gn INN tail VSS sg13_lv_nmos w=50u l=2u ng=5 as=10.2p ad=10.2p ps=62u pd=62u
+
+* CMFB steering device
+* It shares the tail with the input pair and takes the current that the loads leave over, so the
+* output common mode settles where its gate (the sensed output common mode) equals VCM. It is a
+* copy of an input device at the same L and finger width, scaled to the current left over, so
+* that the balance holds over corners.
+XMC VDD vcm_sense tail VSS sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.4p ps=41.4u pd=20.7u
+
+* first-stage loads, long channel for low flicker noise and gm
+XML1P gp pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=4 as=3.4p ad=2.8p ps=22u pd=19u
+XML1N gn pbias VDD VDD sg13_lv_pmos w=16u l=4u ng=4 as=3.4p ad=2.8p ps=22u pd=19u
+
+* second stage, 20 uA per side
+* M6 is short to keep its gate capacitance off gp, which raises the high-frequency poles
+* of the compensation. Longer channels gain A0 but cost margin at ss_cold.
+XM6P OUTP gp VDD VDD sg13_lv_pmos w=34u l=0.42u ng=8 as=7.23p ad=5.78p ps=45.9u pd=36.7u
+XM6N OUTN gn VDD VDD sg13_lv_pmos w=34u l=0.42u ng=8 as=7.23p ad=5.78p ps=45.9u pd=36.7u
+XM8P OUTP ncasc sinkp VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=7.6p ad=6.8p ps=50u pd=44u
+XM7P sinkp IBIAS VSS VSS sg13_lv_nmos w=80u l=4u ng=16 as=14p ad=13p ps=96u pd=88u
+XM8N OUTN ncasc sinkn VSS sg13_lv_nmos w=40u l=0.5u ng=8 as=7.6p ad=6.8p ps=50u pd=44u
+XM7N sinkn IBIAS VSS VSS sg13_lv_nmos w=80u l=4u ng=16 as=14p ad=13p ps=96u pd=88u
+
+* Miller compensation with nulling resistor
+* Rc is about ten times 1/gm6. Its zero, near 1.8 MHz, leads the pole near 3 MHz that Rz
+* and the summing-node capacitance form in the feedback path. With Rc near 1/gm6 that pole
+* left integrator 1 with about 35 degrees of margin.
+XRCP gp ccp VSS rppd w=1u l=24u b=4
+XRCN gn ccn VSS rppd w=1u l=24u b=4
+XCCP ccp OUTP cap_cmim w=44.7u l=44.7u
+XCCN ccn OUTN cap_cmim w=44.7u l=44.7u
+
+* CMFB sense capacitors, 200 fF
+XCMP OUTP vcm_sense cap_cmim w=11.55u l=11.55u
+XCMN OUTN vcm_sense cap_cmim w=11.55u l=11.55u
+
+* CMFB switched capacitors, 100 fF, reset to VCM on phi1
+XCSP csp_top csp_bot cap_cmim w=8.16u l=8.16u
+XCSN csn_top csn_bot cap_cmim w=8.16u l=8.16u
+
+* transmission gates, phi1 to VCM
+XS1PTN csp_top PHI1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS1PTP csp_top PHI1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XS1PBN csp_bot PHI1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS1PBP csp_bot PHI1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XS1NTN csn_top PHI1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS1NTP csn_top PHI1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XS1NBN csn_bot PHI1 VCM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS1NBP csn_bot PHI1B VCM VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* transmission gates, phi2 across the sense capacitors
+XS2PTN csp_top PHI2 OUTP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS2PTP csp_top PHI2B OUTP VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XS2PBN csp_bot PHI2 vcm_sense VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS2PBP csp_bot PHI2B vcm_sense VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XS2NTN csn_top PHI2 OUTN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS2NTP csn_top PHI2B OUTN VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+XS2NBN csn_bot PHI2 vcm_sense VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.7u pd=1.7u
+XS2NBP csn_bot PHI2B vcm_sense VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.7u pd=2.7u
+
+* wire loads
+XCW1 tail VSS cparasitic c=10f
+XCW2 gp VSS cparasitic c=5f
+XCW3 gn VSS cparasitic c=5f
+XCW4 OUTP VSS cparasitic c=10f
+XCW5 OUTN VSS cparasitic c=10f
+XCW6 vcm_sense VSS cparasitic c=5f
+XCW7 IBIAS VSS cparasitic c=10f
+XCW8 pbias VSS cparasitic c=5f
+
+.ends ota1
