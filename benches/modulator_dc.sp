@@ -25,17 +25,18 @@ XRIN2 RINM 0 0 rppd w=1u l=37.76u b=9
 VRIN RIN 0 1
 
 * replica DAC on its own supply and references, LP nodes held at VCM: the charge
-* it takes from VREFP per period gives the effective C_s with its switch junctions
+* it takes from VREFP per period gives the effective C_s with its switch junctions.
+* It is clocked for 12 periods only, so its edges stop costing time points.
 XDACREP VDDREP 0 REFPREP REFNREP VCM RP1P RP1PB RP1N RP1NB RP2 RP2B VCM VCM lpsc_dac
 VDDREP VDDREP 0 {vdd}
 VREFPREP REFPREP 0 0.85
 VREFNREP REFNREP 0 0.15
-VRP1P RP1P 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.6n 200n)
-VRP1PB RP1PB 0 pulse({vdd} 0 50n 0.2n 0.2n 49.6n 200n)
+VRP1P RP1P 0 pulse(0 {vdd} 50n 0.2n 0.2n 49.6n 200n 12)
+VRP1PB RP1PB 0 pulse({vdd} 0 50n 0.2n 0.2n 49.6n 200n 12)
 VRP1N RP1N 0 0
 VRP1NB RP1NB 0 {vdd}
-VRP2 RP2 0 pulse(0 {vdd} 125n 0.2n 0.2n 99.6n 200n)
-VRP2B RP2B 0 pulse({vdd} 0 125n 0.2n 0.2n 99.6n 200n)
+VRP2 RP2 0 pulse(0 {vdd} 125n 0.2n 0.2n 99.6n 200n 12)
+VRP2B RP2B 0 pulse({vdd} 0 125n 0.2n 0.2n 99.6n 200n 12)
 
 VXIN XINN 0 {xin}
 RXIN XINN 0 1meg
@@ -51,7 +52,7 @@ RTE TSTOPN 0 1meg
 + v(xdut.xi1.ap)={0.5 + 0.125*xin} v(xdut.xi1.an)={0.5 - 0.125*xin}
 + v(xdut.v1p)=0.5 v(xdut.v1n)=0.5 v(xdut.v2p)=0.5 v(xdut.v2n)=0.5
 
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 chgtol=1e-13
 .tran 1n {tstop} 0 2n
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves

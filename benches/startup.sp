@@ -17,7 +17,7 @@ CDEC VDD 0 1n
 VTE TENDN 0 {tend}
 RTE TENDN 0 1meg
 
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 chgtol=1e-13
 .tran 1n {tend} 0 5n uic
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
@@ -43,5 +43,6 @@ if last2 > 0
 end
 echo "cm1_settle_us = $&cm1_settle_us"
 echo "cm2_settle_us = $&cm2_settle_us"
+wrdata startup.data v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 .endc
 .end

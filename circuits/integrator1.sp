@@ -32,7 +32,7 @@ XRGSN GTN VCM VSS rppd w=1u l=33.81u b=9
 XOTA VDD VSS S1N S1P V1P V1N VCM IBIAS PHI1 PHI1B PHI2 PHI2B ota1
 
 * trimmed C1 and the compensating-zero resistor Rz
-XC1P S1P XP VDD VSS T0 T1 T2 T3 trim_bank cnom=8p      $ 8 pF nominal, 6.56 pF fixed and 4 bits of 224 fF
+XC1P S1P XP VDD VSS T0 T1 T2 T3 trim_bank cnom=8p      $ 8 pF nominal: 6.56 pF fixed with its strays, 4 bits of 224 fF
 XC1N S1N XN VDD VSS T0 T1 T2 T3 trim_bank cnom=8p
 XRZP XP V1P VSS rppd w=1u l=36.30u b=11     $ Rz = 115.6 kOhm: tau_c = 0.925 us solves the loop with the 125 ns delay
 XRZN XN V1N VSS rppd w=1u l=36.30u b=11

@@ -94,12 +94,17 @@ the case today; where nothing covers it yet, the row says so.
        row.
      - high
      - A transistor-level bench of the bridge at 27 C for each process corner.
-     - Not built yet (signoff/pending).
+     - benches/pilot_bridge.sp and the project's bridge_balance row: the
+       bridge's balance code and the R_in·C1·f_s error there, at 27 C on
+       tt, ss and ff, with the residue's sign. Feeding the residue per code
+       into the model waits for the model (signoff/pending).
    * - P2
      - Trim units switched off to VCM hang on OTA1's summing node and cost
        tens of degrees of phase margin on slow dies.
      - high
      - An off unit's switched plate goes to its own fixed plate, so it adds
        only switch junctions to the summing node.
-     - circuits/trim_bank.sp; ota1_loop runs in integrator 1 with the code
-       that its corner's process trims to.
+     - circuits/trim_bank.sp; ota1_loop rebuilds integrator 1 from the real
+       blocks and runs at every corner with the code its process trims to at
+       27 C (code 0 on ss, 15 on ff). The variant tied to VCM was not
+       simulated.

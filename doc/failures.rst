@@ -47,3 +47,55 @@ when XSPICE devices are present, the deck ran gear at reltol 1e-4, and the
 static trim banks and the idle pilot bridge held 436 of the 612 transistors.
 The deck now restores trtol (set xtrtol=7) and runs trap at reltol 1e-3, which
 took the slice from 97 s to 27 s per 0.4 us.
+
+OTA1 phase margin in the real integrator
+----------------------------------------
+Rebuilt from the real blocks, integrator 1 left OTA1 with 35 degrees at tt
+(schematic, ota1_loop), against 62 degrees in the first-guess network. Rz with
+about 1.3 pF on the summing node (input pair, the Rg arm, switch junctions)
+puts a pole near 3 MHz in the feedback path, and the 3.83 pF C_A of integrator
+2 loads the output. Cc went to 3 pF with Rc near 32 kOhm, so the Miller zero
+sits near 1.8 MHz, and the input pair and output devices were made smaller.
+ota1_loop now gives 62 to 83 degrees over the four corners.
+
+OTA offset bench
+----------------
+In an inverting gain of one, OTA1 has a second stable state with both outputs
+near 0 V: the inputs follow the outputs down and the input pair starves. The
+first offset bench sat in it and reported 0.02 mV. The bench now uses a gain
+of ten, which keeps the inputs within 50 mV of VCM, and gives sigma = 0.36 mV
+over five mismatch samples at tt (schematic, ota1_offset). The modulator
+itself holds the summing nodes at VCM through R_in, so it does not see this
+state in the runs made so far.
+
+Noise bench operating point
+---------------------------
+The first noise bench closed integrator 1 at DC with an inductor from each
+output to its input, which made the input common mode follow the output and
+left the CMFB without its reference. A differential servo now closes only the
+differential loop.
+
+DAC charge per bit
+------------------
+With C_s drawn at 2.0 pF each packet carried 4% too much charge (lpsc_dac,
+q_ratio 1.042 at tt), from the switch junctions, the top-plate wire and charge
+injection. C_s is drawn at 1.916 pF, which brings q_ratio to 0.995 to 1.007 over
+the corners, and modulator_dc measures the effective C_s with a replica DAC.
+
+Pilot bridge replica
+--------------------
+A replica with one plate fixed on VCM counted the bank's strays and put the
+bridge's zero at code 4.3 instead of 6.4 at tt. Both plates of the replica are
+now switched.
+
+Trim bank off units
+-------------------
+The first off switch was as wide as the on switch, and its channel put 59 fF
+per unit on the summing node, 0.9 pF in all at code 0. A minimum-size keeper
+now holds an off unit's switched plate on A, about 9 fF per unit.
+
+Averaging switched currents
+---------------------------
+ngspice's meas avg of a switched-capacitor current is biased by where the time
+points fall (about 27 nA on the bridge residue). The bridge bench integrates
+the current on a bench capacitor instead.
