@@ -24,7 +24,7 @@ check: rtl test signoff
 
 # the whole modulator at the typical corner, one input
 modulator: rtl
-	signoff sim signoff/lucimo.toml modulator_dc --corner tt --at xin=0.5
+	signoff sim signoff/lucimo.toml modulator_dc --corner tt --at xin=0.5 --samples 0
 
 # the loop study, which rewrites its generated table
 loop:
