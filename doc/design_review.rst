@@ -50,7 +50,9 @@ the case today; where nothing covers it yet, the row says so.
      - C1 near 8 pF; the loop study then moved Rz to 115.6 kOhm, so the
        feedback factor is 0.30.
      - ota1_loop prints the crossover and closed-loop bandwidth at every
-       corner; the loop study's SQNR against OTA1 GBW.
+       corner (4.2 MHz at ff_hot and 4.4 MHz at ss_hot, short of the 4.5 MHz
+       budget, against 8.0 MHz at ss_cold); the loop study's SQNR against
+       OTA1 GBW (64.9 dB at 10 MHz, 69.9 dB at 15 MHz, ideal model).
    * - R5
      - Three registers sampling a slow latch could set phi1_pos and phi1_neg
        together and short the references.
@@ -86,8 +88,9 @@ the case today; where nothing covers it yet, the row says so.
      - medium
      - DC-balanced start, 40 settling periods and a 256-period triangular
        window; no planted fault on modulator_dc.
-     - The CPU time of one modulator_dc run and of the whole CI run is in the
-       README.
+     - The CPU time of one modulator_dc run (about 22 minutes at tt) and of
+       the whole CI run is in the README. Before the fix of its simulator
+       settings and trim banks, one run did not finish in 30 minutes.
    * - P1
      - The pilot bridge is never simulated as a circuit, so a bridge that
        balances off nominal, or is wired with the wrong sign, passes every

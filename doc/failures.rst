@@ -99,3 +99,29 @@ Averaging switched currents
 ngspice's meas avg of a switched-capacitor current is biased by where the time
 points fall (about 27 nA on the bridge residue). The bridge bench integrates
 the current on a bench capacitor instead.
+
+Operating point at ss_cold
+--------------------------
+At ss_cold with +0.5 and -0.5 of full scale, modulator_dc found no operating
+point: gmin and source stepping failed twelve times, and the transient stopped
+with "too many iterations" at the comparator's digital output (CI run of
+2026-12-20). The DC-balanced start leaves both comparator inputs at VCM and its
+latch undefined, so the decision flips between iterations. Starting the latch
+in a defined state with v2 20 mV off balance let a 150 ns run at ss_cold start
+after two tries, against ten or more without; the whole-modulator runs with
+that start have not been made yet, so ones_density stays on the pending list.
+
+Start-up at ss_hot
+------------------
+The startup bench at ss_hot stopped with "timestep too small" 3.0 us into the
+supply ramp (CI run of 2026-12-20), so both CMFB rows have no figure there.
+The cause has not been found yet.
+
+CMFB common-mode error
+----------------------
+Both OTAs' switched-capacitor CMFB steers part of the first stage's tail
+current. The steering device's gate-source voltage at its share of the current
+sets the output common mode, so the loop gain does not remove its drift: OTA1
+sits 10 to 15 mV off VCM at ss and ff (ota1_open) and OTA2 23 mV below VCM in
+the running modulator at tt (startup). Neither enters the 10 mV window of the
+start-up rows. CMFB on the output stage's current sinks is the planned fix.
