@@ -75,7 +75,10 @@ the case today; where nothing covers it yet, the row says so.
      - The row is judged against the charge-balance line of the corner's R
        and C_s; the distance from the specification's form is printed beside
        it.
-     - modulator_dc prints error_pct and sc_line_error_pct in every run.
+     - modulator_dc prints error_pct and sc_line_error_pct in every run: at
+       +0.5 FS the charge-balance distance is 0.03 to 0.25 %FS while the
+       specification's form is 0.23 %FS away at tt, 4.2 %FS at ff_hot and
+       5.9 %FS at ss_hot (CI run of 2026-12-20).
    * - R8
      - A plain deck cannot give model_agreement, and the model had no offset
        or charge-per-bit terms.
@@ -89,7 +92,7 @@ the case today; where nothing covers it yet, the row says so.
      - DC-balanced start, 40 settling periods and a 256-period triangular
        window; no planted fault on modulator_dc.
      - The CPU time of one modulator_dc run (about 22 minutes at tt) and of
-       the whole CI run is in the README. Before the fix of its simulator
+       the whole CI run (64 minutes on 8 cores) is in the README. Before the fix of its simulator
        settings and trim banks, one run did not finish in 30 minutes.
    * - P1
      - The pilot bridge is never simulated as a circuit, so a bridge that
