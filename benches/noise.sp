@@ -1,7 +1,8 @@
 Lucimo noise: input noise of integrator 1 from 1 Hz to 50 kHz, an estimate
 * .noise of integrator 1 (OTA1, the input, DAC and resonator resistors) with its
 * switches held in phi2, plus kT/C_s of the DAC added as the noise of R_eq = T_s/C_s
-* (paper, section IV.A). ngspice has no periodic noise analysis, so this is an
+* ("Low-Pass Filtering SC-DAC for Reduced Jitter and Slewing Requirements on
+* CTSDMs", section IV.A). ngspice has no periodic noise analysis, so this is an
 * estimate of the clocked circuit, not a measurement of it.
 
 .param code=6

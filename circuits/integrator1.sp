@@ -11,7 +11,7 @@ XCLINA AP AN cap_cmim w=46u l=46u            $ 4 x 3.18 pF = 12.7 pF: (R0 || R1)
 XCLINB AP AN cap_cmim w=46u l=46u
 XCLINC AN AP cap_cmim w=46u l=46u            $ half the units reversed so both lines see the same plate parasitics
 XCLIND AN AP cap_cmim w=46u l=46u
-XR1P AP S1P VSS rppd w=1u l=37.76u b=9       $ 100 kOhm, R1 = R for the least noise (paper, section IV.A)
+XR1P AP S1P VSS rppd w=1u l=37.76u b=9       $ 100 kOhm, R1 = R for the least noise ("Low-Pass Filtering SC-DAC for Reduced Jitter and Slewing Requirements on CTSDMs", IV.A)
 XR1N AN S1N VSS rppd w=1u l=37.76u b=9
 
 * LPSC-DAC; its P output feeds the N summing node so that a one subtracts

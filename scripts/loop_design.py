@@ -198,7 +198,8 @@ def period_map(loop, tone_hz=0.0):
 
     phi2 of the previous period is still on for PHI2_CARRY, then C_s is off
     the LP node until PHI2_RISE, where it shares its charge -y*VREF with
-    C_lp (equation 1 of the LPSC-DAC paper), and phi2 runs to the next edge.
+    C_lp (equation 1 of "Low-Pass Filtering SC-DAC for Reduced Jitter and Slewing
+    Requirements on CTSDMs"), and phi2 runs to the next edge.
     """
     phase_on = state_equations(loop, phi2=True, tone_hz=tone_hz)
     phase_off = state_equations(loop, phi2=False, tone_hz=tone_hz)
@@ -252,7 +253,8 @@ def linear_ntf(loop, scale):
 def fit_loop(zeros, poles, scale, guess, rz=None):
     """Solve R2, C_A and Rg (and Rz unless given) for the target NTF.
 
-    This is equation 12 of the LPSC-DAC paper solved in the frequency
+    This is equation 12 of "Low-Pass Filtering SC-DAC for Reduced Jitter and
+    Slewing Requirements on CTSDMs" solved in the frequency
     domain: the sampled loop, with the comparator as a gain of 1/scale,
     must give the target NTF. The residual is NTF_target/NTF - 1, the
     relative error of 1 + L, on a log grid from 16 Hz to f_s/2.
