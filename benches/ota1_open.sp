@@ -45,15 +45,16 @@ XDUT vdda 0 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota1
 * steady state) through 1 kOhm, and the tie opens 100 ns into a transient.
 BCMDC outp xdut.vcm_sense i=(v(outp)/2+v(outn)/2-v(xdut.vcm_sense))*(time<100n ? 1m : 0)
 
-* integrator load: Rz and C1, R2 and C_A into virtual grounds, wiring
-XRZP outp xp 0 rppd w=1u l=615u b=0
-XRZN outn xn 0 rppd w=1u l=615u b=0
+* integrator load as in circuits/integrator1.sp and integrator2.sp: Rz and C1,
+* R2 and C_A into virtual grounds, wiring
+XRZP outp xp 0 rppd w=1u l=36.30u b=11
+XRZN outn xn 0 rppd w=1u l=36.30u b=11
 XC1P xp vcm cap_cmim w=73u l=73u
 XC1N xn vcm cap_cmim w=73u l=73u
-XR2P outp vcm 0 rppd w=1u l=961u b=0
-XR2N outn vcm 0 rppd w=1u l=961u b=0
-XCAP outp vcm cap_cmim w=18.3u l=18.3u
-XCAN outn vcm cap_cmim w=18.3u l=18.3u
+XR2P outp vcm 0 rppd w=1u l=36.69u b=13
+XR2N outn vcm 0 rppd w=1u l=36.69u b=13
+XCAP outp vcm cap_cmim w=50.5u l=50.5u
+XCAN outn vcm cap_cmim w=50.5u l=50.5u
 XCWP outp 0 cparasitic c=50f
 XCWN outn 0 cparasitic c=50f
 
