@@ -42,7 +42,7 @@ XL2P V1P VCM 0 integrator2_input
 XL2N V1N VCM 0 integrator2_input
 
 * Rename the sense node here when OTA1's CMFB changes.
-XTIE O1P O1N XI1.XOTA.VCM_SENSE cm_tie
+XTIE O1P O1N XI1.XOTA_VCM_SENSE cm_tie
 
 * input from the sensor buffer, 100 Ohm to AC ground
 RINP VINP VINPB 100

@@ -64,7 +64,7 @@ LFBN fbn vinnb 1e3
 
 * The CMFB sense node has no DC path with the switches static; it is tied to
 * the output common mode for the operating point and let go at 100 ns.
-BCMDC v1p xi1.xota.vcm_sense i=(v(v1p)/2+v(v1n)/2-v(xi1.xota.vcm_sense))*(time<100n ? 1m : 0)
+BCMDC v1p xi1.xota_vcm_sense i=(v(v1p)/2+v(v1n)/2-v(xi1.xota_vcm_sense))*(time<100n ? 1m : 0)
 
 * differential charge into the summing nodes, one volt per coulomb
 * We integrate the current on a capacitor because it shares the solver's own
