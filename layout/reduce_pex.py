@@ -5,6 +5,7 @@ segments joined only by metal becomes one rppd of the same resistance, named
 after the nets at its ends (XR_ap_VINP), so benches can find it. The
 capacitance on a chain's inner nodes is shared between its two ends in
 proportion to where the node sits along the chain, so no capacitance is lost.
+Weak couplings become capacitance to ground.
 
     python3 layout/reduce_pex.py build/extracted/integrator1.spice build/pex/integrator1.spice
 """
@@ -25,6 +26,12 @@ RPPD_SHEET_OHM = 260.0
 RPPD_HEAD_OHM_UM = 35.0
 RPPD_WIDTH_GROWTH_UM = 0.012
 
+
+# Couplings under 1 fF (2230 of the 3038 capacitors, 4 % of the capacitance)
+# go to ground at both ends. They filled the matrix and slowed a whole-modulator
+# run by a quarter; with them grounded the bitstream did not change.
+COUPLING_FLOOR_F = 1e-15
+GROUND = "VSS"
 
 JUNCTIONS = ("ad", "as", "pd", "ps")
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
@@ -216,7 +223,16 @@ def reduce(lines):
                     continue
                 key = tuple(sorted((end_1, end_2)))
                 merged[key] = merged.get(key, 0.0) + value * share_1 * share_2
-    for number, ((node_1, node_2), value) in enumerate(merged.items()):
+    # weak couplings to ground at both ends
+    kept = OrderedDict()
+    for (node_1, node_2), value in merged.items():
+        if value < COUPLING_FLOOR_F and GROUND not in (node_1, node_2):
+            for node in (node_1, node_2):
+                key = tuple(sorted((node, GROUND)))
+                kept[key] = kept.get(key, 0.0) + value
+        else:
+            kept[(node_1, node_2)] = kept.get((node_1, node_2), 0.0) + value
+    for number, ((node_1, node_2), value) in enumerate(kept.items()):
         out.append(f"Cw{number} {node_1} {node_2} {value:.6g}")
 
     out += others

@@ -44,11 +44,19 @@ def test_inner_capacitance_goes_to_the_ends_by_position():
     caps = {tuple(t[1:3]): float(t[3]) for t in devices.values() if t[0].startswith("C")}
     # m1 sits a quarter along from IN, m2 three quarters
     assert caps[("IN", "VSS")] == pytest.approx(3e-15)
-    assert caps[("OUT", "VSS")] == pytest.approx(1e-15)
     assert caps[("G", "IN")] == pytest.approx(2e-15)
     assert caps[("G", "OUT")] == pytest.approx(6e-15)
     assert caps[("IN", "OUT")] == pytest.approx(1e-15)
-    assert sum(caps.values()) == pytest.approx(13e-15)
+
+
+def test_weak_coupling_goes_to_ground_at_both_ends():
+    _, devices = reduced()
+    caps = {tuple(t[1:3]): float(t[3]) for t in devices.values() if t[0].startswith("C")}
+    assert ("G", "s") not in caps and ("s", "G") not in caps
+    assert caps[("G", "VSS")] == pytest.approx(0.4e-15)
+    assert caps[("VSS", "s")] == pytest.approx(0.4e-15)
+    assert caps[("OUT", "VSS")] == pytest.approx(1e-15)
+    assert sum(caps.values()) == pytest.approx(13.8e-15)
 
 
 def test_parallel_transistors_merge_with_their_mean_junctions():

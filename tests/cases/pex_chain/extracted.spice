@@ -13,4 +13,5 @@ X9 x VSS VSS rppd l=5u w=1u
 C0 m1 VSS 4e-15
 C1 m2 G 8e-15
 C2 IN OUT 1e-15
+C3 G s 4e-16
 .ends block
