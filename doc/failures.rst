@@ -270,9 +270,21 @@ and the NOR gates' series nodes) had no wire load, so while the latch
 regenerated from a small input they carried only device capacitance. With
 1 to 2 fF of estimated wiring on each, those four cases pass, but in the CI
 run of 2026-12-21 both ss_cold runs at +0.5 and -0.5 FS and one mismatch
-sample stopped the same way, 1 to 2 ns after a sampling edge. Each remedy so
-far has moved the stops to other runs; the cause is not found, and the rows
-stay on the pending list.
+sample stopped the same way, 1 to 2 ns after a sampling edge.
+
+A closer look at a copy of the ss_cold +0.5 FS run (schematic) found the step
+cut to delmin/8 (delmin is 1e-11 of the 5 ns maximum step), so Newton fails at
+delmin itself, about 0.94 ns after the strobe rises, while the latch's first
+stage regenerates and before any logic event is due. ngspice reports the cause
+as unrecorded, which it does when a device signals non-convergence without
+naming a node. The kit's OSDI models have no limiting, but the adc_bridge's
+input limiting in XSPICE does. Turning that limiting off (convabsstep=10)
+let both ss_cold runs finish (0.087 and 0.069 %FS), but mismatch sample 5
+still stopped at the same 23.9012 us and sample 3 then stopped at 23.1013 us,
+so it is not the cause either. Saving every node, or pausing and resuming the
+run, also lets the ss_cold copy finish: the stops depend on the exact sequence
+of steps. Each remedy so far has moved the stops to other runs; the cause is
+not found, and the rows stay on the pending list.
 
 OTA1 output devices in the layout
 ---------------------------------
@@ -292,6 +304,19 @@ Extracted loop bench run time
 ota1_loop on the first extracted block took 21 minutes at tt, against 4 s on
 the schematic, because the resistors were about 590 short segments, each a
 device in the netlist. With about 260 longer segments it takes 1 min 47 s.
+
+Extracted whole-modulator run time
+----------------------------------
+With Magic's extraction of integrator 1, one modulator_dc run took 13.6
+CPU-minutes at tt against 5.4 on the schematic. A 20-period slice showed the
+cost (2.3 times the schematic's) in the device load and the matrix solve, with
+the same number of time points: Magic gives every finger and every resistor
+segment its own device (298 MOS and 262 rppd, against 137 and 24 once merged)
+and 3809 capacitors. layout/reduce_pex.py now merges parallel transistors and
+series resistor segments, and sends couplings under 1 fF to ground. On a
+copy of the tt +0.5 FS run the last step cut the time from 379 to 304
+CPU-seconds (schematic: 287 s, same machine and load) and left the bitstream
+unchanged. ota1_loop on the reduced block takes 7 s.
 
 Summing-node wiring
 -------------------
