@@ -236,7 +236,7 @@ proc net {name args} {
 }
 
 proc place_rows {} {
-    global row_order rows pin rowof net_order nets chan
+    global row_order rows pin rowof net_order nets chan order
     set y 0.0
     foreach r $row_order {
         set kind $rows($r,kind)
@@ -273,15 +273,18 @@ proc place_rows {} {
             lappend nets($tie) [list tie_lo_$r a] [list tie_hi_$r a]
             set top [expr {$yhi + 1.0}]
         }
-        set count 0
+        set tracks {}
+        if {[info exists order($r)]} { set tracks $order($r) }
         foreach n $net_order {
+            if {$n in $tracks} continue
             foreach t $nets($n) {
-                if {$rowof([lindex $t 0]) eq $r} { incr count; break }
+                if {$rowof([lindex $t 0]) eq $r} { lappend tracks $n; break }
             }
         }
+        set chan($r,tracks) $tracks
         set chan($r,y) [expr {$top + 1.5}]
-        set chan($r,next) 0
-        set y [expr {$top + 3.0 + 1.2 * $count}]
+        set chan($r,end) $x2
+        set y [expr {$top + 3.0 + 1.2 * [llength $tracks]}]
     }
 }
 
@@ -291,51 +294,80 @@ proc place_rows {} {
 # reached from each terminal by a straight Metal4 riser. A net that touches
 # more than one row also gets a Metal4 trunk at the left edge, which ties its
 # tracks together.
-set trunk_next 0
+
+# DAC channels and trunks
+
+# The top plates swing between the references and the low-pass nodes every
+# period, so any capacitance from a top plate to the other half, or from one
+# low-pass node to the other half's input node, moves charge across and shows
+# up as gain error. These nets take an explicit order in their channels and
+# among the trunks. Of them, only a pair that is joined anyway (a top plate
+# and its own low-pass node, the ends of R1, R, C_lp,in or C_lp) sits side by
+# side, VSS shields separate the rest and a blank slot (-) leaves room beside
+# a long track. VSS runs the whole row in these channels and joins every VSS
+# trunk.
+# The P and N tracks of a pair run to the same far end, so both halves carry
+# the same wiring capacitance.
+set order(clp) {VSS - AP AN - VSS - LPP TOPP - VSS - TOPN LPN - VSS}
+set order(dacn) {VSS LPP TOPP VSS TOPN LPN VSS}
+set order(dacp) {VSS LPP TOPP VSS TOPN LPN VSS}
+set order(res) {VSS AN S1N LPP LPN S1P AP VSS}
+array set partner {AP AN AN AP LPP LPN LPN LPP TOPP TOPN TOPN TOPP}
+
+# trunks, inner to outer
+set trunks {VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS}
+
 proc draw_net {name} {
-    global nets pin rowof chan row_order trunk_next ports
+    global nets pin rowof chan row_order trunks ports order partner
     set used {}
-    foreach t $nets($name) {
-        set r $rowof([lindex $t 0])
-        if {$r ni $used} { lappend used $r }
-        lappend terms($r) $t
+    foreach r $row_order {
+        if {$name in $chan($r,tracks)} { lappend used $r }
     }
-    set xt ""
-    if {[llength $used] > 1} {
-        set xt [expr {-3.5 - 1.2 * $trunk_next}]
-        incr trunk_next
-    }
+    foreach t $nets($name) { lappend terms($rowof([lindex $t 0])) $t }
+
+    if {[llength $used] > 1 && $name ni $trunks} { lappend trunks $name }
+    set xts {}
+    foreach k [lsearch -all -exact $trunks $name] { lappend xts [expr {-3.5 - 1.2 * $k}] }
+
     set ylo 1e9
     set yhi -1e9
     set first 1
-    foreach r $row_order {
-        if {$r ni $used} continue
-        set yt [expr {$chan($r,y) + 1.2 * $chan($r,next)}]
-        incr chan($r,next)
-        set xs {}
-        foreach t $terms($r) {
-            lassign $pin([join $t ,]) x y
-            rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
-            cut 3 $x $yt
-            lappend xs $x
-        }
-        if {$xt ne ""} {
-            lappend xs $xt
-            cut 3 $xt $yt
+    foreach r $used {
+        set shielding [expr {$name eq "VSS" && [info exists order($r)]}]
+        set with_terms [info exists terms($r)]
+        foreach k [lsearch -all -exact $chan($r,tracks) $name] {
+            set yt [expr {$chan($r,y) + 1.2 * $k}]
+            set xs $xts
+            if {$with_terms} {
+                foreach t $terms($r) {
+                    lassign $pin([join $t ,]) x y
+                    rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yt
+                    cut 3 $x $yt
+                    lappend xs $x
+                }
+                set with_terms 0
+            }
+            if {$shielding} { lappend xs $chan($r,end) }
+            if {[info exists partner($name)]} {
+                foreach t $nets($partner($name)) {
+                    if {$rowof([lindex $t 0]) eq $r} { lappend xs [lindex $pin([join $t ,]) 0] }
+                }
+            }
+            foreach xt $xts { cut 3 $xt $yt }
             set ylo [expr {min($ylo, $yt)}]
             set yhi [expr {max($yhi, $yt)}]
+            set x1 [tcl::mathfunc::min {*}$xs]
+            set x2 [tcl::mathfunc::max {*}$xs]
+            rect m3 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
+            if {$first && $name in $ports} {
+                box [snap $x1] [snap $yt] [snap $x1] [snap $yt]
+                label $name c m3
+                port make
+            }
+            set first 0
         }
-        set x1 [tcl::mathfunc::min {*}$xs]
-        set x2 [tcl::mathfunc::max {*}$xs]
-        rect m3 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
-        if {$first && $name in $ports} {
-            box [snap $x1] [snap $yt] [snap $x1] [snap $yt]
-            label $name c m3
-            port make
-        }
-        set first 0
     }
-    if {$xt ne ""} {
+    foreach xt $xts {
         rect m4 [expr {$xt - 0.15}] $ylo [expr {$xt + 0.15}] $yhi
     }
 }
