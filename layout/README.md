@@ -34,6 +34,35 @@ plate to the right on TopMetal1.
 The rows are ordered so that the summing nodes, gp and gn, and the DAC nets
 each span as few rows as possible.
 
+## DAC wiring
+
+The DAC's top plates, TOPP and TOPN, swing between a reference and their own
+low-pass node every period. Any capacitance from a top plate to the other
+half, or from a low-pass node to the other half's input node, carries charge
+across the halves each period and shows up as a gain error of the whole
+modulator. Capacitance to a fixed net, or between a top plate and its own
+low-pass node, only adds to C_s. In the four channels that these nets share,
+and among their trunks, tracks therefore follow a fixed order (`order` and
+`trunks` in `integrator1.tcl`) rather than the net order. A DAC or low-pass
+net sits beside only nets that it reaches anyway through R1, R, C_lp,in, C_lp
+or a DAC switch. VSS shields separate the rest and run the whole row, and
+blank slots (-) keep the long tracks of the clp channel away from their
+shields. Nets of the channel that are not listed follow in net order.
+
+| Channel or trunks | Order, from the row up or from the block outwards |
+|---|---|
+| clp | VSS - AP AN - VSS - LPP TOPP - VSS - TOPN LPN - VSS |
+| dacn, dacp | VSS LPP TOPP VSS TOPN LPN VSS |
+| res | VSS AN S1N LPP LPN S1P AP VSS |
+| trunks | VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS |
+
+The rows place the two halves' terminals at different distances from the
+trunks (TOPN's switches sit to the right of TOPP's, for example), so the P
+and N tracks of each pair (AP and AN, LPP and LPN, TOPP and TOPN) run to the
+same far end. The N nets sit higher in the clp, dacn and dacp channels and so
+have longer risers, which is made up by placing the DAC's P trunks outside
+the N ones.
+
 ## Matching
 
 | Group | Arrangement |
@@ -80,30 +109,47 @@ extracted netlist replaces.
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | match |
-| Area | 607 030 um2 |
+| Area | 627 641 um2 |
 
 OTA1's loop bench (benches/ota1_loop.sp) on the extracted block, against the
 schematic:
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
 |---|---|---|---|---|
-| tt | 69.6 deg | 71.2 deg | 4.42 MHz | 6.30 MHz |
-| ss_cold | 62.0 deg | 61.1 deg | 5.64 MHz | 7.99 MHz |
-| ff_hot | 75.4 deg | 81.7 deg | 3.09 MHz | 4.16 MHz |
+| tt | 69.6 deg | 71.2 deg | 4.10 MHz | 6.30 MHz |
+| ss_cold | 64.3 deg | 61.1 deg | 5.14 MHz | 7.99 MHz |
+| ff_hot | 73.6 deg | 81.7 deg | 2.96 MHz | 4.16 MHz |
 
-The crossover falls by about 30% because the wiring adds to the summing
-nodes. Extracted wiring capacitance on the main nets, against the schematic's
-estimates:
+The crossover falls by about a third because the wiring adds to the summing
+nodes. The wiring capacitance below is read from `build/pex/integrator1.spice`,
+the reduced netlist that the benches simulate. A net's total sums every
+capacitor on it, and a pair reads as, for example:
+
+    awk '/^C/ && (($2==A && $3==B) || ($2==B && $3==A)) {s+=$4} END {print s*1e15}' \
+        A=xdac_topp B=xdac_topn build/pex/integrator1.spice
 
 | Net | Extracted, P / N | Estimate |
 |---|---|---|
-| S1P, S1N | 357 / 365 fF, of which 101 fF between them | 30 fF |
-| XP, XN | 153 / 171 fF | 20 fF |
-| AP, AN | 150 / 160 fF | 40 fF |
-| LPP, LPN | 154 / 156 fF | 40 + 10 fF |
-| O1P, O1N | 139 / 156 fF | 10 fF |
-| gp, gn | 111 / 113 fF, of which 37 fF between them | 5 fF |
+| S1P, S1N | 374 / 378 fF, of which 97 fF between them | 30 fF |
+| XP, XN | 156 / 176 fF | 20 fF |
+| AP, AN | 164 / 163 fF | 40 fF |
+| LPP, LPN | 160 / 161 fF | 40 + 10 fF |
+| TOPP, TOPN | 75 / 76 fF | 10 fF |
+| O1P, O1N | 142 / 160 fF | 10 fF |
+| gp, gn | 117 / 117 fF, of which 38 fF between them | 5 fF |
 
-Most of it is the Metal3 tracks and Metal4 trunks that run beside each other
-at 1.2 um. The P and N sides differ because their trunks are at different
-distances from the rows.
+Between the DAC nets:
+
+| Pair | Extracted |
+|---|---|
+| TOPP to TOPN | 0.5 fF |
+| TOPP to LPN, TOPN to LPP | 0.3 fF, 0.5 fF |
+| LPP to AN, LPN to AP | 2.1 fF, 2.1 fF |
+| TOPP to LPP, TOPN to LPN | 23.7 fF, 23.6 fF |
+| LPP to LPN | 19.8 fF |
+| AP to AN | 48.2 fF |
+
+Most of the wiring capacitance is the Metal3 tracks and Metal4 trunks that
+run beside each other, or beside a shield, at 1.2 um. Outside the DAC nets
+the P and N sides still differ, because their trunks are at different
+distances from the rows and their tracks reach different lengths.
