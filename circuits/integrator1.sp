@@ -6,11 +6,21 @@
 XR A B VSS rppd w=1u l=37.76u b=9
 .ends resistor_100k
 
+* 1 MOhm arm of the Rg tee
+.subckt resistor_1m A B VSS
+XR A B VSS rppd w=1u l=37.64u b=99
+.ends resistor_1m
+
+* compensating-zero resistor Rz, one half
+.subckt resistor_rz A B VSS
+XR A B VSS rppd w=1u l=36.30u b=11        $ Rz = 115.6 kOhm: tau_c = 0.925 us solves the loop with the 125 ns delay
+.ends resistor_rz
+
 * resonator feedback Rg from integrator 2, one half
 * Rg = 13.1 MOhm would take 50 000 squares, so it is a T: 1 M + 1 M with 89.9 k to VCM.
 .subckt rg_tee IN OUT VCM VSS
-XA IN MID VSS rppd w=1u l=37.64u b=99     $ 1 MOhm arm
-XB MID OUT VSS rppd w=1u l=37.64u b=99    $ 1 MOhm arm, its noise current is a tenth of R1's
+XA IN MID VSS resistor_1m
+XB MID OUT VSS resistor_1m                $ its noise current is a tenth of R1's
 XS MID VCM VSS rppd w=1u l=33.81u b=9     $ 89.9 kOhm: 2 M + 1 M x 1 M / 89.9 k = 13.1 MOhm
 XW MID VSS cparasitic c=60f
 .ends rg_tee
@@ -46,8 +56,8 @@ XOTA VDD VSS S1N S1P O1P O1N VCM IBIAS PHI1 PHI1B PHI2 PHI2B ota1
 * trimmed C1 and the compensating-zero resistor Rz
 XC1P S1P XP VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B trim_bank cnom=8p      $ 8 pF nominal: 6.56 pF fixed from A to B, 4 bits of 224 fF
 XC1N S1N XN VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B trim_bank cnom=8p
-XRZP XP V1P VSS rppd w=1u l=36.30u b=11     $ Rz = 115.6 kOhm: tau_c = 0.925 us solves the loop with the 125 ns delay
-XRZN XN V1N VSS rppd w=1u l=36.30u b=11
+XRZP XP V1P VSS resistor_rz
+XRZN XN V1N VSS resistor_rz
 
 * trim-mode pilot bridge
 * Its outputs PBP and PBN reach the summing nodes through the parent, so the
