@@ -1,14 +1,20 @@
 * Lucimo macro: both integrators, the comparator, the bias mirror, the pin and
 * gate buffers, and the phase generator's digital boundary
+
+* PMOS bias mirror, one output for each OTA
+.subckt pmos_bias_mirror REF OUT1 OUT2 VDD
+XREF REF REF VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XOUT1 OUT1 REF VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XOUT2 OUT2 REF VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends pmos_bias_mirror
+
 .subckt lucimo_core VDD VSS VINP VINN VCM VREFP VREFN IBIAS CLK RST_N
 + TRIM0 TRIM1 TRIM2 TRIM3 TRIM_EN DOUT
 
 * bias mirror: 5 uA in, 2.5 uA to each OTA
 XMB0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     $ long channel for mirror accuracy
 XMB1 NBP IBIAS VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       $ half of XMB0
-XMB2 NBP NBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB3 IB1 NBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ OTA1 bias
-XMB4 IB2 NBP VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ OTA2 bias
+XMBP NBP IB1 IB2 VDD pmos_bias_mirror             $ IB1 to OTA1, IB2 to OTA2
 
 * analog core
 XI1 VDD VSS VCM IB1 VINP VINN VREFP VREFN PHI1 PHI1B PHI2 PHI2B PHI1P PHI1PB PHI1N PHI1NB
