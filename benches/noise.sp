@@ -8,6 +8,7 @@ Lucimo noise: input noise of integrator 1 from 1 Hz to 50 kHz, an estimate
 
 .param code=6
 .include circuits/integrator1.sp
+.include circuits/lucimo_core.sp
 .include benches/loop_probe.sp
 
 XI1 VDD 0 VCM IB VINP VINN VREFP VREFN PHI1 PHI1B PHI2 PHI2B PHI1P PHI1PB PHI1N PHI1NB
@@ -18,10 +19,9 @@ VVCM VCM 0 0.5
 VVRP VREFP 0 0.85
 VVRN VREFN 0 0.15
 
-* bias through a PMOS mirror, as in the core
+* bias through the core's PMOS mirror, OTA2's leg unused
 IREF PMIR 0 2.5u
-XMB1 PMIR PMIR VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB2 IB PMIR VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB PMIR IB 0 VDD pmos_bias_mirror
 
 * switches held in phi2: C_s on the LP nodes, CMFB sense capacitors across the outputs
 VPHI1 PHI1 0 0

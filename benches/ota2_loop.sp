@@ -6,6 +6,7 @@ Lucimo ota2_loop: OTA2 loop gain in integrator 2 with its loads
 
 .param code=6
 .include circuits/integrator1.sp
+.include circuits/lucimo_core.sp
 .include circuits/integrator2.sp
 .include benches/loop_probe.sp
 .include benches/trim_code.sp
@@ -15,8 +16,7 @@ VSUP VDD 0 {vdd}
 VVCM VCMS 0 0.5
 RVCM VCMS VCM 10
 IREF PMIR 0 2.5u
-XMB1 PMIR PMIR VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB2 IB PMIR VDD VDD sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB PMIR 0 IB VDD pmos_bias_mirror
 
 * static phases
 VPHI1 PHI1 0 0

@@ -11,16 +11,16 @@ Vrefp vrefp 0 0.85
 Vrefn vrefn 0 0.15
 
 .include circuits/integrator1.sp
+.include circuits/lucimo_core.sp
 .include circuits/integrator2.sp
 
 * shared trim code, set from the control block
 .param code=0
 .include benches/trim_code.sp
 
-* OTA1 bias through a PMOS mirror, as in the core
+* OTA1 bias through the core's PMOS mirror, OTA2's leg unused
 Iref pmir 0 2.5u
-XMB1 pmir pmir vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB2 ib pmir vdd vdd sg13_lv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMB pmir ib 0 vdd pmos_bias_mirror
 
 * phases through kit buffers: phi1 50 to 100 ns, phi2 125 to 225 ns
 * phi2 starts high, so no replica plate floats at the operating point
