@@ -1,19 +1,23 @@
 ota2 open-loop gain, bandwidth, supply current and output common mode
 
 .param vdd=1.2
+.param code=6
 .option method=gear reltol=1e-4
+.include circuits/integrator1.sp
+.include circuits/lucimo_core.sp
+.include benches/trim_code.sp
 
 * supplies and references
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDC vddc 0 {vdd}
+VDDT vdd 0 {vdd}
 VCMS vcm_src 0 0.5
 RVCM vcm_src vcm 100
 
-* bias current through a PMOS mirror
+* bias current through the core's PMOS mirror, OTA1's leg unused
 IREF pmirror 0 2.5u
-XPB1 pmirror pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XPB2 ibias pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPB pmirror 0 ibias vddb pmos_bias_mirror
 
 * clock phases through standard cells
 * Phi2 is asserted at time zero, so the operating point and .ac see the sense capacitors
@@ -30,8 +34,8 @@ XB2 phi2b p2src vddc 0 sg13g2_buf_2
 * gain is read as the ratio of output to input, so the feedback does not enter it.
 VIN vinp_src vcm dc 0 ac 0.5
 EIN vinn_src vcm vinp_src vcm -1
-XRSP vinp_src inp 0 rppd w=1u l=384u b=0
-XRSN vinn_src inn 0 rppd w=1u l=384u b=0
+XRSP vinp_src inp 0 resistor_100k
+XRSN vinn_src inn 0 resistor_100k
 EFBP fbp vcm outn outp 0.5
 EFBN fbn vcm outp outn 0.5
 LFBP fbp inp 1e3
@@ -45,13 +49,14 @@ XDUT vdda 0 inp inn outp outn vcm ibias phi1 phi1b phi2 phi2b ota2
 * steady state) through 1 kOhm, and the tie opens 100 ns into a transient.
 BCMDC outp xdut.vcm_sense i=(v(outp)/2+v(outn)/2-v(xdut.vcm_sense))*(time<100n ? 1m : 0)
 
-* integrator load: C2 into the virtual ground, Rg, comparator input, wiring
-XC2P outp vcm cap_cmim w=36.5u l=36.5u
-XC2N outn vcm cap_cmim w=36.5u l=36.5u
-XRGP outp vcm 0 rppd w=1u l=1538u b=0
-XRGN outn vcm 0 rppd w=1u l=1538u b=0
-XCCMPP outp 0 cap_cmim w=4.5u l=4.5u
-XCCMPN outn 0 cap_cmim w=4.5u l=4.5u
+* integrator load: C2 at the nominal code into the virtual ground, the Rg tees into
+* integrator 1's virtual ground, the comparator in reset, wiring
+XC2P vcm outp vdd 0 t0 t1 t2 t3 t0b t1b t2b t3b trim_bank cnom=2p
+XC2N vcm outn vdd 0 t0 t1 t2 t3 t0b t1b t2b t3b trim_bank cnom=2p
+XRGP outp vcm vcm 0 rg_tee
+XRGN outn vcm vcm 0 rg_tee
+VSTB stb 0 0
+XCMP vddc 0 outp outn stb cmpq cmpqb comparator
 XCWP outp 0 cparasitic c=30f
 XCWN outn 0 cparasitic c=30f
 
