@@ -2,16 +2,17 @@ Lucimo ota1_offset: OTA1 input-referred offset in an inverting gain of ten
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
+.include circuits/integrator1.sp
+.include circuits/lucimo_core.sp
 
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VCMS vcm_src 0 0.5
 RVCM vcm_src vcm 100
 
-* bias current through a PMOS mirror
+* bias current through the core's PMOS mirror, OTA2's leg unused
 IREF pmirror 0 2.5u
-XPB1 pmirror pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XPB2 ibias pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPB pmirror ibias 0 vddb pmos_bias_mirror
 
 * CMFB held in phi2
 VPHI1 phi1 0 0
@@ -22,10 +23,10 @@ VPHI2B phi2b 0 0
 * 100 kOhm in and 1 MOhm back, noise gain of eleven. The inputs then sit
 * within 50 mV of VCM whatever the outputs do; with a gain of one the loop
 * also has a stable state with both outputs near 0 V and the input pair starved.
-XRIP vcm sumn 0 rppd w=1u l=37.76u b=9
-XRIN vcm sump 0 rppd w=1u l=37.76u b=9
-XRFP outp sumn 0 rppd w=1u l=37.64u b=99
-XRFN outn sump 0 rppd w=1u l=37.64u b=99
+XRIP vcm sumn 0 resistor_100k
+XRIN vcm sump 0 resistor_100k
+XRFP outp sumn 0 resistor_1m
+XRFN outn sump 0 resistor_1m
 XDUT vdda 0 sump sumn outp outn vcm ibias phi1 phi1b phi2 phi2b ota1
 XCWP outp 0 cparasitic c=50f
 XCWN outn 0 cparasitic c=50f
