@@ -5,20 +5,24 @@ Lucimo ota_recover: OTA1 and OTA2 from the low common-mode state in integrator l
 * (the run length, 8 us, if it never does); recover_us is the longer of the two.
 
 .param tend=8u
+.param code=6
 .option method=gear reltol=1e-4
+.include circuits/integrator1.sp
+.include circuits/integrator2.sp
+.include circuits/lucimo_core.sp
+.include benches/trim_code.sp
 
 * supplies and references
 VDDA vdda 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDC vddc 0 {vdd}
+VDDT vdd 0 {vdd}
 VCMS vcm_src 0 0.5
 RVCM vcm_src vcm 100
 
-* bias currents through a PMOS mirror
+* bias currents through the core's PMOS mirror
 IREF pmirror 0 2.5u
-XPB0 pmirror pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XPB1 ibias1 pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
-XPB2 ibias2 pmirror vddb vddb sg13_lv_pmos w=4u l=4u ng=1 as=1.4p ad=1.4p ps=8.7u pd=8.7u
+XPB pmirror ibias1 ibias2 vddb pmos_bias_mirror
 
 * clock phases through standard cells, phi2 asserted at time zero
 VP1 p1src 0 pulse(0 {vdd} 50n 1n 1n 49n 200n)
@@ -28,35 +32,36 @@ XI1 phi1b p1src vddc 0 sg13g2_inv_2
 XI2 phi2 p2src vddc 0 sg13g2_inv_2
 XB2 phi2b p2src vddc 0 sg13g2_buf_2
 
-* integrator 1: R_in and the DAC resistor to VCM, C1 and Rz back from the output,
-* R2 and C_A into the next summing node, wiring
-XRIP vcm s1p 0 rppd w=1u l=37.76u b=9
-XRIN vcm s1n 0 rppd w=1u l=37.76u b=9
-XRDP vcm s1p 0 rppd w=1u l=37.76u b=9
-XRDN vcm s1n 0 rppd w=1u l=37.76u b=9
-XC1P s1p xp cap_cmim w=73u l=73u
-XC1N s1n xn cap_cmim w=73u l=73u
-XRZP xp v1p 0 rppd w=1u l=36.30u b=11
-XRZN xn v1n 0 rppd w=1u l=36.30u b=11
-XR2P v1p vcm 0 rppd w=1u l=36.69u b=13
-XR2N v1n vcm 0 rppd w=1u l=36.69u b=13
-XCAP v1p vcm cap_cmim w=50.5u l=50.5u
-XCAN v1n vcm cap_cmim w=50.5u l=50.5u
+* integrator 1: R_in (R0 and R1) and the DAC resistor to VCM, C1 at the nominal
+* code and Rz back from the output, R2 and C_A into the next summing node, wiring
+* The input filter's C_lp,in is left out: it sits across the two halves and
+* carries no common-mode current.
+XR0P vcm ap 0 resistor_100k
+XR0N vcm an 0 resistor_100k
+XR1P ap s1p 0 resistor_100k
+XR1N an s1n 0 resistor_100k
+XRDP vcm s1p 0 resistor_100k
+XRDN vcm s1n 0 resistor_100k
+XC1P s1p xp vdd 0 t0 t1 t2 t3 t0b t1b t2b t3b trim_bank cnom=8p
+XC1N s1n xn vdd 0 t0 t1 t2 t3 t0b t1b t2b t3b trim_bank cnom=8p
+XRZP xp v1p 0 resistor_rz
+XRZN xn v1n 0 resistor_rz
+XR2P v1p vcm 0 integrator2_input
+XR2N v1n vcm 0 integrator2_input
 XWS1P s1p 0 cparasitic c=30f
 XWS1N s1n 0 cparasitic c=30f
 XWV1P v1p 0 cparasitic c=40f
 XWV1N v1n 0 cparasitic c=40f
 XO1 vdda 0 s1n s1p v1p v1n vcm ibias1 phi1 phi1b phi2 phi2b ota1
 
-* integrator 2: R2 and C_A from VCM, C2 back from the output, comparator and wiring
-XR2AP vcm s2p 0 rppd w=1u l=36.69u b=13
-XR2AN vcm s2n 0 rppd w=1u l=36.69u b=13
-XCA2P vcm s2p cap_cmim w=50.5u l=50.5u
-XCA2N vcm s2n cap_cmim w=50.5u l=50.5u
-XC2P s2p v2p cap_cmim w=36.5u l=36.5u
-XC2N s2n v2n cap_cmim w=36.5u l=36.5u
-XCCMPP v2p 0 cap_cmim w=4.5u l=4.5u
-XCCMPN v2n 0 cap_cmim w=4.5u l=4.5u
+* integrator 2: R2 and C_A from VCM, C2 at the nominal code back from the output,
+* the comparator in reset, wiring
+XR2AP vcm s2p 0 integrator2_input
+XR2AN vcm s2n 0 integrator2_input
+XC2P s2p v2p vdd 0 t0 t1 t2 t3 t0b t1b t2b t3b trim_bank cnom=2p
+XC2N s2n v2n vdd 0 t0 t1 t2 t3 t0b t1b t2b t3b trim_bank cnom=2p
+VSTB stb 0 0
+XCMP vddc 0 v2p v2n stb cmpq cmpqb comparator
 XWS2P s2p 0 cparasitic c=20f
 XWS2N s2n 0 cparasitic c=20f
 XWV2P v2p 0 cparasitic c=70f
