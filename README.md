@@ -114,13 +114,15 @@ of the final commit, 2026-12-21): under the 200 CPU-minutes, but 0.2 minutes
 over the 30-minute aim. A 2-core machine would need about 81 minutes, inside
 CI's limit of 120.
 
-Some benches still carry their own copies of small parts rather than the
-block's subcircuit: ota1_open's load network, ota1_offset's resistors,
-ota2_open's stand-in for Rg, and the two-device PMOS bias mirror in the loop
-and noise benches. With the extracted integrator 1
-one modulator_dc run took 13.6 minutes at tt (a scratch copy with integrator
-1's layout key in the configuration), which is why the whole-modulator
-benches still run its schematic.
+The block benches build their loads and bias from the blocks' own
+subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
+integrator1.sp, R2 with C_A in integrator2.sp, the trim banks, the comparator
+and the core's PMOS bias mirror in lucimo_core.sp), so each geometry is written
+once. Only the capacitor replicas that measure the process corner are plain
+cap_cmim lines. With the extracted integrator 1 one modulator_dc run took
+13.6 minutes at tt (a scratch copy with integrator 1's layout key in the
+configuration), which is why the whole-modulator benches still run its
+schematic.
 
 ## Tools
 
