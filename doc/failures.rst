@@ -324,3 +324,32 @@ The first row order put 473 and 539 fF on S1P and S1N and 253 fF on gp, since
 those nets' trunks ran the full height of the block (extraction). The rows
 were reordered so that these nets span fewer rows, with Rc beside OTA1 and the
 DAC switches beside their capacitors, which gives 357 and 365 fF and 111 fF.
+
+Copied parts in block benches
+-----------------------------
+ota2_open loaded OTA2 with one straight rppd of about 0.40 MOhm for Rg, where
+the block's tee presents about 1.08 MOhm to integrator 1's virtual ground, so
+it read OTA2's open-loop gain 2.4 to 2.6 dB low and its GBW 2 to 3 % high
+(schematic, tt and ff_hot_low). ota_recover used one 100 kOhm unit for R_in
+(the block has R0 + R1, 200 kOhm) and plain capacitors for C1 and C2; with the
+blocks' parts OTA1 recovers in 1.23 to 2.93 us over the four corners, against
+1.07 to 1.94 us before, and OTA2, which sets recover_us, moved by 1.2 % at
+most. Both benches, and every other block bench, now take their parts from the
+blocks' own subcircuits.
+
+DAC top plates in the drawn block
+---------------------------------
+On the extracted integrator 1 the whole modulator converted with a gain error
+of 1.0 to 1.4 %FS at +-0.5 FS (modulator_dc, tt to ff_hot), against 0.05 to
+0.30 %FS on the schematic. Copies of the tt +0.5 FS run with parts of the
+wiring capacitance deleted put all of it on the DAC's top plates: with their
+capacitors deleted the error was 0.08 %FS, with only theirs kept 1.08 %FS.
+The first layout ran TOPP beside TOPN and beside the other half's LP node
+(16 fF each); fixed track orders with VSS shields brought every such pair
+under 1 fF, but the error stayed, so the cross-coupling was not the main
+term. Each top plate carries 75 fF of wiring, mostly to VSS and to its own LP
+node, against the 10 fF that the schematic estimated, and it samples the
+reference like C_s. The replica that sets the DC line now carries the drawn
+75 fF, which brought the error at tt -0.5 FS from 1.33 to 0.64 %FS. The rest
+is not explained yet. Shorter top-plate routes (the DAC switch rows next to
+the C_s pair) would reduce the wiring itself.
