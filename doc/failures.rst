@@ -351,6 +351,5 @@ term. Each top plate carries 75 fF of wiring, mostly to VSS and to its own LP
 node, against the 10 fF that the schematic estimated, and it samples the
 reference like C_s. The replica that sets the DC line now carries the drawn
 75 fF, which brought the error at tt from 1.01 and 1.33 to 0.27 and 0.64 %FS
-(+0.5 and -0.5 FS). The rest
-is not explained yet. Shorter top-plate routes (the DAC switch rows next to
-the C_s pair) would reduce the wiring itself.
+(+0.5 and -0.5 FS). The rest is not explained yet. Shorter top-plate routes
+(the DAC switch rows next to the C_s pair) would reduce the wiring itself.
