@@ -353,3 +353,18 @@ reference like C_s. The replica that sets the DC line now carries the drawn
 75 fF, which brought the error at tt from 1.01 and 1.33 to 0.27 and 0.64 %FS
 (+0.5 and -0.5 FS). The rest is not explained yet. Shorter top-plate routes
 (the DAC switch rows next to the C_s pair) would reduce the wiring itself.
+
+Pilot bridge in the drawn block
+-------------------------------
+On the extracted integrator 1 the bridge balances at code 2 at ss_cold, where
+the RC product wants code 0, so bridge_balance reads 5.98 % against its 2 %
+(pilot_bridge, tt 1.19 %, ff_hot 0.51 %; schematic 0.79 % at ss_cold). The
+replica's 1 pF bank sees about 430 fF of wiring on each Y node, with up to
+123 fF across the halves (Y_P to Y_N) and tens of fF from the replica units of
+one side to the other side's nets. Shielding every P net from its N net (all
+cross-couplings under about 3 fF) moved the balance the other way, to 2 to 3
+codes below the RC product: 9.59 % at tt. That layout was not kept. The charge
+that the replica shares onto J depends on the Y and J wiring to ground, which
+is now larger than the replica's own tolerance; keeping each side's replica
+units and tracks within one block, or sizing R_p for the drawn load, are the
+next steps. The row stays on the pending list with the drawn figures.
