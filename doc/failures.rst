@@ -363,8 +363,8 @@ replica's 1 pF bank sees about 430 fF of wiring on each Y node, with up to
 123 fF across the halves (Y_P to Y_N) and tens of fF from the replica units of
 one side to the other side's nets. Shielding every P net from its N net (all
 cross-couplings under about 3 fF) moved the balance the other way, to 2 to 3
-codes below the RC product: 9.59 % at tt. That layout was not kept. The charge
-that the replica shares onto J depends on the Y and J wiring to ground, which
-is now larger than the replica's own tolerance; keeping each side's replica
-units and tracks within one block, or sizing R_p for the drawn load, are the
-next steps. The row stays on the pending list with the drawn figures.
+codes below the RC product: 9.59 % at tt. That layout was not kept. The cause
+is not shown yet; the likely one is the Y and J wiring to ground, which changes
+the charge that the replica shares onto J. Keeping each side's replica units
+and tracks within one block, or sizing R_p for the drawn load, are the next
+steps. The row stays on the pending list with the drawn figures.
