@@ -38,8 +38,9 @@ proc finish_cell {cell} {
 # MOS: the generator draws the fingers with no vias. Even diffusion strips (a)
 # are tied by a Metal1 bar below the device, odd strips (b) by a Metal2 bar
 # below that, and the gates by a Metal1 bar along the contact row. Each of the
-# three ends in a via stack to Metal4.
-proc mos_cell {cell type w l nf} {
+# three ends in a via stack to Metal4, the gate's reach um right of the last
+# strip.
+proc mos_cell {cell type w l nf {reach 1.3}} {
     global pin
     load $cell
     box 0 0 0 0
@@ -82,14 +83,14 @@ proc mos_cell {cell type w l nf} {
     }
     rect m1 [expr {$x0 - 0.8}] [expr {$ya - 0.15}] [expr {$x0 + 2 * ($nf / 2) * $pitch + 0.13}] [expr {$ya + 0.15}]
     rect m2 [expr {$x0 + $pitch - 0.15}] [expr {$yb - 0.15}] [expr {$xl + 0.8}] [expr {$yb + 0.15}]
-    rect m1 [expr {$x0 + $pitch / 2.0 - 0.1}] [expr {$yg - 0.08}] [expr {$xl + 1.45}] [expr {$yg + 0.08}]
+    rect m1 [expr {$x0 + $pitch / 2.0 - 0.1}] [expr {$yg - 0.08}] [expr {$xl + $reach + 0.15}] [expr {$yg + 0.08}]
 
     stack 1 4 [expr {$x0 - 0.6}] $ya
     stack 2 4 [expr {$xl + 0.6}] $yb
-    stack 1 4 [expr {$xl + 1.3}] $yg
+    stack 1 4 [expr {$xl + $reach}] $yg
     set pin($cell,a) [list [expr {$x0 - 0.6}] $ya]
     set pin($cell,b) [list [expr {$xl + 0.6}] $yb]
-    set pin($cell,g) [list [expr {$xl + 1.3}] $yg]
+    set pin($cell,g) [list [expr {$xl + $reach}] $yg]
     finish_cell $cell
 }
 
@@ -317,6 +318,22 @@ array set partner {AP AN AN AP LPP LPN LPN LPP TOPP TOPN TOPN TOPP}
 # trunks, inner to outer
 set trunks {VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS}
 
+# CMFB channels and trunks
+
+# The CMFB reads any charge that a clock edge puts on its switched capacitors'
+# plates as a common-mode error, and it reads unequal charge on the P and N
+# plates the same way. Each plate therefore sits beside only its own
+# capacitor's other plate and VSS shields, in its three channels and among the
+# trunks. The shields are at the bottom of each channel, and a blank slot keeps
+# the OTA outputs, next in net order, off the top one. The N plates sit higher
+# in the channels and so have longer risers, which is made up by placing the P
+# trunks outside the N ones.
+set order(osw) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
+set order(opm) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
+set order(occ) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
+array set partner {ota_csp_top ota_csn_top ota_csn_top ota_csp_top ota_csp_bot ota_csn_bot ota_csn_bot ota_csp_bot}
+lappend trunks ota_csn_top ota_csn_bot VSS ota_csp_bot ota_csp_top VSS
+
 proc draw_net {name} {
     global nets pin rowof chan row_order trunks ports order partner
     set used {}
@@ -417,10 +434,13 @@ mos_cell dev_pl1 sg13_lv_pmos 16 4 4
 mos_cell dev_p6 sg13_lv_pmos 34 0.42 8
 mos_cell dev_n8 sg13_lv_nmos 40 0.5 8
 mos_cell dev_n7 sg13_lv_nmos 80 4 16
-mos_cell dev_nsw sg13_lv_nmos 0.15 0.13 1
-mos_cell dev_psw sg13_lv_pmos 0.3 0.13 1
-mos_cell dev_nswt sg13_lv_nmos 1.5 0.13 1
-mos_cell dev_pswt sg13_lv_pmos 3 0.13 1
+# CMFB switches. The gate's via stack is 1.9 um clear of the drain's (0.7 um
+# elsewhere), because the two risers run side by side up to the channel and
+# would couple each clock into its plate by about 1 fF.
+mos_cell dev_nsw sg13_lv_nmos 0.15 0.13 1 2.5
+mos_cell dev_psw sg13_lv_pmos 0.3 0.13 1 2.5
+mos_cell dev_nswt sg13_lv_nmos 1.5 0.13 1 2.5
+mos_cell dev_pswt sg13_lv_pmos 3 0.13 1 2.5
 
 # C1 bank switches, bit k sized 2^k; the off switches are minimum
 foreach k {0 1 2 3} {
