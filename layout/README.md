@@ -63,6 +63,48 @@ same far end. The N nets sit higher in the clp, dacn and dacp channels and so
 have longer risers, which is made up by placing the DAC's P trunks outside
 the N ones.
 
+## CMFB wiring
+
+OTA1's common-mode feedback samples the outputs on two switched capacitors,
+whose four plates (csp_top, csp_bot, csn_top and csn_bot) are switched by
+PHI1 and PHI2 and their complements. Any capacitance from a plate to a phase
+line puts a charge on it at every clock edge, and the CMFB reads that charge
+as a common-mode error. Capacitance to su, cmfb or ea, to OTA1's inner nodes
+(gp, gn, ccp, ccn) or to the other half's plates moves charge onto the
+plates in the same way. With these tracks beside PHI1B, PHI2B, su and cmfb
+in their channels, the output common mode of the running modulator settled
+16 mV above VCM. Each plate therefore sits beside only its own capacitor's
+other plate and VSS shields, in the osw, opm and occ channels and among the
+trunks (`order` and `trunks` again). The shields run along the bottom of
+each channel, and a blank slot keeps O1P, the next net up, off the top
+shield. The P and N tracks reach the same far end, and the P trunks sit
+outside the N ones to make up for the N tracks' longer risers.
+
+The remaining coupling to the clocks is mostly between each switch's gate
+riser and its drain riser, which run side by side up to the channel. The
+CMFB switches therefore have their gate via stack 1.9 um from the drain's
+(`reach` in `mos_cell`), where every other MOS has 0.7 um.
+
+| Channel or trunks | Order, from the row up or from the block outwards |
+|---|---|
+| osw, opm, occ | VSS csp_top csp_bot VSS csn_bot csn_top VSS - |
+| trunks, after the DAC's | csn_top csn_bot VSS csp_bot csp_top VSS |
+
+In Magic's raw extraction (`build/extracted/integrator1.spice`) each plate
+must couple to each phase line, to su, cmfb, ea, gp, gn, ccp and ccn and to
+the other half's plates by less than 1 fF, and the P and N plates' totals
+must differ by less than 3 fF.
+
+| Plate | Total | To PHI1, PHI1B, PHI2, PHI2B | Largest to an OTA net | To the other half's top, bottom plate |
+|---|---|---|---|---|
+| csp_top | 71.5 fF | 0.44, 0.57, 0.36, 0.53 fF | 0.23 fF (cmfb) | 0.25, 0.24 fF |
+| csp_bot | 70.5 fF | 0.51, 0.68, 0.47, 0.69 fF | 0.16 fF (cmfb) | 0.31, 0.26 fF |
+| csn_top | 71.7 fF | 0.60, 0.73, 0.51, 0.69 fF | 0.23 fF (cmfb) | 0.25, 0.31 fF |
+| csn_bot | 70.5 fF | 0.59, 0.76, 0.55, 0.76 fF | 0.87 fF (cmfb) | 0.24, 0.26 fF |
+
+The largest term, csn_bot to cmfb, is between the tabs of XCSN and XCI,
+which sit 2 um apart in the occ row.
+
 ## Matching
 
 | Group | Arrangement |
@@ -109,16 +151,16 @@ extracted netlist replaces.
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | match |
-| Area | 627 641 um2 |
+| Area | 638 222 um2 |
 
 OTA1's loop bench (benches/ota1_loop.sp) on the extracted block, against the
 schematic:
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
 |---|---|---|---|---|
-| tt | 69.6 deg | 71.2 deg | 4.10 MHz | 6.30 MHz |
-| ss_cold | 64.3 deg | 61.1 deg | 5.14 MHz | 7.99 MHz |
-| ff_hot | 73.6 deg | 81.7 deg | 2.96 MHz | 4.16 MHz |
+| tt | 69.4 deg | 71.2 deg | 4.10 MHz | 6.30 MHz |
+| ss_cold | 64.1 deg | 61.1 deg | 5.13 MHz | 7.99 MHz |
+| ff_hot | 73.4 deg | 81.7 deg | 2.95 MHz | 4.16 MHz |
 
 The crossover falls by about a third because the wiring adds to the summing
 nodes. The wiring capacitance below is read from `build/pex/integrator1.spice`,
@@ -131,12 +173,12 @@ capacitor on it, and a pair reads as, for example:
 | Net | Extracted, P / N | Estimate |
 |---|---|---|
 | S1P, S1N | 374 / 378 fF, of which 97 fF between them | 30 fF |
-| XP, XN | 156 / 176 fF | 20 fF |
+| XP, XN | 159 / 179 fF | 20 fF |
 | AP, AN | 164 / 163 fF | 40 fF |
 | LPP, LPN | 160 / 161 fF | 40 + 10 fF |
 | TOPP, TOPN | 75 / 76 fF | 10 fF |
-| O1P, O1N | 142 / 160 fF | 10 fF |
-| gp, gn | 117 / 117 fF, of which 38 fF between them | 5 fF |
+| O1P, O1N | 152 / 170 fF | 10 fF |
+| gp, gn | 125 / 125 fF, of which 40 fF between them | 5 fF |
 
 Between the DAC nets:
 
@@ -153,3 +195,5 @@ Most of the wiring capacitance is the Metal3 tracks and Metal4 trunks that
 run beside each other, or beside a shield, at 1.2 um. Outside the DAC nets
 the P and N sides still differ, because their trunks are at different
 distances from the rows and their tracks reach different lengths.
+The CMFB's shields and trunks add 8 to 10 fF to O1P, O1N, gp and gn, whose
+tracks in the OTA channels sit higher and whose trunks lie further out.
