@@ -436,7 +436,7 @@ mos_cell dev_n8 sg13_lv_nmos 40 0.5 8
 mos_cell dev_n7 sg13_lv_nmos 80 4 16
 # CMFB switches. The gate's via stack is 1.9 um clear of the drain's (0.7 um
 # elsewhere), because the two risers run side by side up to the channel and
-# would couple each clock into its plate by about 1 fF.
+# would couple each clock into its plate by up to 2 fF.
 mos_cell dev_nsw sg13_lv_nmos 0.15 0.13 1 2.5
 mos_cell dev_psw sg13_lv_pmos 0.3 0.13 1 2.5
 mos_cell dev_nswt sg13_lv_nmos 1.5 0.13 1 2.5
