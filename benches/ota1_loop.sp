@@ -41,8 +41,12 @@ XPROBE O1P O1N V1P V1N loop_probe
 XL2P V1P VCM 0 integrator2_input
 XL2N V1N VCM 0 integrator2_input
 
-* Rename the sense node here when OTA1's CMFB changes.
-XTIE O1P O1N XI1.XOTA_VCM_SENSE cm_tie
+* The sense node is XI1.XOTA.VCM_SENSE in the schematic and XI1.XOTA_VCM_SENSE
+* in the drawn block's extraction. Both are tied: the name that the netlist
+* lacks becomes a node of its own, which its tie holds at the output common
+* mode. Rename them here when OTA1's CMFB changes.
+XTIE O1P O1N XI1.XOTA.VCM_SENSE cm_tie
+XTIED O1P O1N XI1.XOTA_VCM_SENSE cm_tie
 
 * input from the sensor buffer, 100 Ohm to AC ground
 RINP VINP VINPB 100
