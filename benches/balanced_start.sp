@@ -10,23 +10,12 @@ BSV1N xdut.s1n 0 i=20u*(v(xdut.v1p) - v(xdut.v1n))*(time < 60n ? 1 : 0)
 BSV2P 0 xdut.xi2.s2p i=20u*(v(xdut.v2p) - v(xdut.v2n))*(time < 60n ? 1 : 0)
 BSV2N xdut.xi2.s2n 0 i=20u*(v(xdut.v2p) - v(xdut.v2n))*(time < 60n ? 1 : 0)
 BCM1 xdut.v1p xdut.xi1.xota.vcm_sense i=(v(xdut.v1p)/2 + v(xdut.v1n)/2 - v(xdut.xi1.xota.vcm_sense))*(time < 60n ? 1m : 0)
-BCM1D xdut.v1p xdut.xi1.xota_vcm_sense i=(v(xdut.v1p)/2 + v(xdut.v1n)/2 - v(xdut.xi1.xota_vcm_sense))*(time < 60n ? 1m : 0)
 BCM2 xdut.v2p xdut.xi2.xota.vcm_sense i=(v(xdut.v2p)/2 + v(xdut.v2n)/2 - v(xdut.xi2.xota.vcm_sense))*(time < 60n ? 1m : 0)
 
 * The CMFB switched capacitors float while reset holds every phase low, and
-* the latch regenerates, so the operating point needs them named. Integrator
-* 1's nodes have other names in the drawn block's extraction (xi1.xota_csp_top
-* for xi1.xota.csp_top), so they are held through 1 kOhm until 60 ns under both
-* names, like the sense node above. A name that the netlist lacks becomes a
-* node of its own, which its hold keeps at the held voltage.
-BHPT1 xdut.xi1.xota.csp_top 0 i=(v(xdut.xi1.xota.csp_top) - 0.5)*(time < 60n ? 1m : 0)
-BHPB1 xdut.xi1.xota.csp_bot 0 i=(v(xdut.xi1.xota.csp_bot) - 0.5)*(time < 60n ? 1m : 0)
-BHNT1 xdut.xi1.xota.csn_top 0 i=(v(xdut.xi1.xota.csn_top) - 0.5)*(time < 60n ? 1m : 0)
-BHNB1 xdut.xi1.xota.csn_bot 0 i=(v(xdut.xi1.xota.csn_bot) - 0.5)*(time < 60n ? 1m : 0)
-BHPT1D xdut.xi1.xota_csp_top 0 i=(v(xdut.xi1.xota_csp_top) - 0.5)*(time < 60n ? 1m : 0)
-BHPB1D xdut.xi1.xota_csp_bot 0 i=(v(xdut.xi1.xota_csp_bot) - 0.5)*(time < 60n ? 1m : 0)
-BHNT1D xdut.xi1.xota_csn_top 0 i=(v(xdut.xi1.xota_csn_top) - 0.5)*(time < 60n ? 1m : 0)
-BHNB1D xdut.xi1.xota_csn_bot 0 i=(v(xdut.xi1.xota_csn_bot) - 0.5)*(time < 60n ? 1m : 0)
-.ic v(xdut.xi2.xota.csp_top)=0.5 v(xdut.xi2.xota.csp_bot)=0.5
+* the latch regenerates, so the operating point needs them named.
+.ic v(xdut.xi1.xota.csp_top)=0.5 v(xdut.xi1.xota.csp_bot)=0.5
++ v(xdut.xi1.xota.csn_top)=0.5 v(xdut.xi1.xota.csn_bot)=0.5
++ v(xdut.xi2.xota.csp_top)=0.5 v(xdut.xi2.xota.csp_bot)=0.5
 + v(xdut.xi2.xota.csn_top)=0.5 v(xdut.xi2.xota.csn_bot)=0.5
 + v(xdut.xcmp.qi)=0 v(xdut.xcmp.qbi)={vdd}

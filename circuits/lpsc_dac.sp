@@ -35,11 +35,8 @@ XCL3 LPP LPN cap_cmim w=45.95u l=45.95u
 XCL4 LPN LPP cap_cmim w=45.95u l=45.95u
 
 * wire loads
-* The top plates carry 75 fF each in the drawn integrator 1 (extracted, mostly
-* to VSS and to their own LP node). All of it samples the reference like C_s,
-* so the replica that sets the DC line needs it too.
-XCW1 TOPP VSS cparasitic c=75f
-XCW2 TOPN VSS cparasitic c=75f
+XCW1 TOPP VSS cparasitic c=10f
+XCW2 TOPN VSS cparasitic c=10f
 XCW3 LPP VSS cparasitic c=10f
 XCW4 LPN VSS cparasitic c=10f
 .ends lpsc_dac

@@ -349,10 +349,15 @@ The first layout ran TOPP beside TOPN and beside the other half's LP node
 under 1 fF, but the error stayed, so the cross-coupling was not the main
 term. Each top plate carries 75 fF of wiring, mostly to VSS and to its own LP
 node, against the 10 fF that the schematic estimated, and it samples the
-reference like C_s. The replica that sets the DC line now carries the drawn
-75 fF, which brought the error at tt from 1.01 and 1.33 to 0.27 and 0.64 %FS
-(+0.5 and -0.5 FS). The rest is not explained yet. Shorter top-plate routes
-(the DAC switch rows next to the C_s pair) would reduce the wiring itself.
+reference like C_s. Runs on the drawn block with the replica that sets the DC
+line carrying the drawn 75 fF gave 0.27 and 0.64 %FS at tt (+0.5 and -0.5 FS,
+scratch runs of modulator_dc), against 1.01 and 1.33 with 10 fF. The rest is
+not explained yet. Shorter top-plate routes (the DAC switch rows next to the
+C_s pair) would reduce the wiring itself. The schematic keeps its 10 fF while
+the locked rows are judged on it: with 75 fF the schematic runs at tt still
+converted (0.05 to 0.16 %FS), but any change to the deck moves which runs stop
+on the time step, so the estimate changes when the locked rows move to the
+drawn block.
 
 Pilot bridge in the drawn block
 -------------------------------
@@ -368,3 +373,19 @@ is not shown yet; the likely one is the Y and J wiring to ground, which changes
 the charge that the replica shares onto J. Keeping each side's replica units
 and tracks within one block, or sizing R_p for the drawn load, are the next
 steps. The row stays on the pending list with the drawn figures.
+
+OTA1's CMFB in the drawn block
+------------------------------
+With the block drawn, OTA1's output common mode settled 16 mV above VCM at tt
+(startup on the extracted integrator 1), so cmfb1_startup never met its
+10 mV window. In a copy of the netlist, deleting only the couplings from the
+CMFB's switched-capacitor plates to signal and clock nets brought it back to
+-1 mV; deleting the sense node's couplings changed nothing. The plates' tracks
+shared their channels with PHI1B, PHI2B, su and cmfb and with the other half's
+plates (up to 25 fF), so every clock edge left unequal charge on them, and each
+switch's gate riser ran 0.4 um from its drain riser. A fixed track and trunk
+order with VSS shields, equal far ends and the gate via moved 1.9 um from the
+drain's bring every such coupling under 1 fF. cmfb1_startup on the drawn block
+is then 8.9 us at tt (integrator 1's configuration), but 24.45 us at ss_cold
+and 24.70 us at ff_hot, where the mean offset is gone (2.5 and -3.1 mV) and the
+ripple of about 8 mV still touches the window late in the run.

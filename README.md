@@ -50,10 +50,11 @@ listed with their reasons in signoff/pending.
 | ones_density_tt, ones_density (≤ 2 %FS) | 0.04 to 0.11 | 0.00 at 0 FS; ±0.5 FS no figure | 0.00 to 0.30 | 0.00 to 0.29 | 0.05 to 0.59; one sample no figure |
 | power (≤ 200 µW) | 136.7 to 136.8 | — | — | — | — |
 | ota1_phase_margin (≥ 55°) | 71.2 | 61.1 | 82.8 | 81.7 | — |
-| ota1_phase_margin, extracted integrator 1 | 69.6 | 62.0 | — | 75.4 | — |
+| ota1_phase_margin, extracted integrator 1 | 69.4 | 64.1 | — | 73.4 | — |
 | ota2_phase_margin (≥ 55°) | 88.0 | 95.7 | 90.8 | 80.5 | — |
 | cmfb1_startup (≤ 20 µs) | 6.2 | 7.7 | 6.9 | 7.6 | — |
 | cmfb2_startup (≤ 20 µs) | 7.4 | 11.4 | 9.5 | 24.2 | — |
+| cmfb1_startup, extracted integrator 1 | 8.9 | — | — | — | — |
 | input_noise (≤ 60 µVrms), an estimate | — | — | 45.4 | — | — |
 | integrator_rc (≤ 4 %) | 1.22 | 1.81 | 1.28 | 2.61 | — |
 | bridge_balance, our own (≤ 2 %), at 27 C | 1.19 | 0.79 | — | 1.77 | — |
@@ -79,10 +80,16 @@ block budgets of the plan:
 | bridge balance at 27 C (≤ 2 %) | 1.19 | 0.51 | 0.79 | 0.51 |
 
 Integrator 1 is drawn by layout/integrator1.tcl from the kit's generators
-(layout/README.md) on 0.61 mm². It has zero DRC errors and an LVS match,
-and its planted fault (a C1 unit strapped to the wrong bit) fails LVS. The
-whole-modulator benches and the noise bench still simulate its schematic
-(signoff/pending).
+(layout/README.md) on 0.64 mm². It has zero DRC errors and an LVS match,
+and its planted fault (a C1 unit strapped to the wrong bit) fails LVS.
+`make pex` takes Magic's extraction of it and merges parallel transistors and
+series resistor segments (layout/reduce_pex.py), so that a whole-modulator run
+on the drawn block costs about what one on the schematic does (304 against
+287 CPU-seconds at tt). signoff/integrator1.toml simulates that netlist: OTA1's
+loop at tt, ss_cold and ff_hot, and the whole modulator's start-up at tt. The
+configuration of the locked rows still simulates the schematic, because the
+drawn block misses some of them at the corners (signoff/pending and the
+design failure log).
 
 ![Integrator 1](doc/integrator1_layout.png)
 
@@ -97,9 +104,9 @@ The modulator at the typical corner, one DC input:
 
     make modulator
 
-The whole check, as CI runs it (Python tests, integrator 1 drawn, then
-`signoff run` on the configuration of the locked rows, on the crossings and
-on integrator 1's configuration):
+The whole check, as CI runs it (Python tests, integrator 1 drawn and
+extracted, then `signoff run` on the configuration of the locked rows, on the
+crossings and on integrator 1's configuration, side by side):
 
     make check
 
@@ -119,10 +126,7 @@ subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
 integrator1.sp, R2 with C_A in integrator2.sp, the trim banks, the comparator
 and the core's PMOS bias mirror in lucimo_core.sp), so each geometry is written
 once. Only the capacitor replicas that measure the process corner are plain
-cap_cmim lines. With the extracted integrator 1 one modulator_dc run took
-13.6 minutes at tt (a scratch copy with integrator 1's layout key in the
-configuration), which is why the whole-modulator benches still run its
-schematic.
+cap_cmim lines.
 
 ## Tools
 
@@ -133,7 +137,7 @@ schematic.
 | Icarus Verilog 13 | builds the clock generator for co-simulation (`make rtl`) |
 | IHP SG13G2 kit under $PDK_ROOT | sg13_lv devices, rppd, cap_cmim, cparasitic and the standard cells |
 | Python 3 with numpy, scipy, pytest | the loop study, the measurement code and its tests |
-| Magic with the kit's device generators | draws integrator 1 (`make layout`) |
+| Magic with the kit's device generators | draws integrator 1 (`make layout`); `signoff extract` gives its extraction, which layout/reduce_pex.py merges (`make pex`) |
 | KLayout's Python module ($PYTHON_EXE) | adds the EXTBlock layer to the GDS and draws the layout picture |
 
 ## Layout of the repository
