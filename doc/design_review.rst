@@ -53,8 +53,8 @@ so.
        feedback factor is 0.30.
      - ota1_loop prints the crossover and closed-loop bandwidth at every
        corner; on the schematic it crosses at 4.2 MHz at ff_hot, short of
-       the 4.5 MHz budget, and the extracted integrator 1 crosses at 3.1 to
-       5.6 MHz (signoff/integrator1.toml, tt, ss_cold, ff_hot). The loop
+       the 4.5 MHz budget, and the extracted integrator 1 crosses at 2.95 to
+       5.13 MHz (signoff/integrator1.toml, tt, ss_cold, ff_hot). The loop
        study's SQNR against OTA1 GBW (64.9 dB at 10 MHz, 69.9 dB at 15 MHz,
        ideal model).
    * - R5
@@ -131,7 +131,10 @@ so.
      - scripts/dc_record.py (doc/dc_record.txt, model): the short record
        resolves the DC error to 0.07 to 0.10 %FS over 121 inputs at
        R·C = 0.81, 1 and 1.21, against 0.06 to 0.10 %FS for the old one.
-       The README gives the CPU time of one run and of CI.
+       The README gives the CPU time of one run and of CI. With integrator 1
+       drawn, its reduced extraction (layout/reduce_pex.py and its tests)
+       runs modulator_dc at tt in 304 CPU-seconds against 287 on the
+       schematic, where Magic's own extraction took 379.
    * - F2
      - In trim mode at tt the bridge's 5 to 7 µA and 1.4 pC packets drove
        v1 from 0.35 to 1.18 V per side, v2 to the rails and DOUT to 0.
@@ -185,8 +188,10 @@ so.
        outputs), joined in the core; one shared Tian probe; shared parts as
        small subcircuits in their block's file.
      - ota1_loop, ota2_loop, noise and pilot_bridge instantiate the real
-       integrators; the planted fault ota1_cc_tenth still fails
-       ota1_phase_margin.
+       integrators, and the block benches take their loads and bias from the
+       blocks' subcircuits; the planted fault ota1_cc_tenth still fails
+       ota1_phase_margin. In integrator 1's configuration ota1_loop runs on
+       the drawn block.
    * - F8
      - On a fresh clone make check stopped without pytest, and make
        modulator ended in an error after a working run.

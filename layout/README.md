@@ -5,9 +5,16 @@ and the pilot bridge) is drawn by one Magic script, `integrator1.tcl`, from
 the kit's own device generators. `make layout` runs it and writes
 `build/gds/integrator1.gds`. Magic leaves the EXTBlock layer out over rppd
 resistors, so `extblock.py` adds it to each resistor cell of the GDS. The GDS
-is never committed. `signoff run signoff/integrator1.toml` checks DRC and LVS,
-extracts the block and runs OTA1's loop bench on it; `layout/render.py`
-draws `doc/integrator1_layout.png`.
+is never committed. `make pex` takes Magic's extraction of the block
+(`signoff extract`) and writes `build/pex/integrator1.spice` through
+`reduce_pex.py`, which merges parallel transistors into one device with m,
+merges each chain of rppd segments into one rppd of the same resistance named
+after its end nets, and sends couplings under 1 fF to ground. That netlist has
+137 MOS, 24 rppd and about 800 capacitors against Magic's 298, 262 and 3809,
+and a whole-modulator run on it costs about what one on the schematic does.
+`signoff run signoff/integrator1.toml` checks DRC and LVS, checks that the
+reduced netlist still matches the schematic, and runs OTA1's loop and the
+start-up bench on it; `layout/render.py` draws `doc/integrator1_layout.png`.
 
 ## Floorplan
 
@@ -122,10 +129,11 @@ Dummies have every terminal on VSS, so LVS drops them.
 Every rppd is drawn as straight segments in series, because a bent resistor
 drawn by Magic is extracted with a length that does not match the schematic's
 b. Each segment is given the length that makes the series equal to the kit
-model's effective length, (b + 1) l + b (2 (w + 6 nm)/1.85 + 0.18 um), so the
-extracted resistance equals the schematic's. The segments are long, because
-every one is a device in the extracted netlist and the 1 MOhm arms alone
-would otherwise add 400 of them to each simulation.
+model's effective length, (b + 1) l + b (2 (w + 6 nm)/1.85 + 0.18 um). Each
+joint between segments adds two contact heads (70 Ohm at w = 1 um), so every
+drawn resistor is about 0.3 % above its schematic, which leaves their ratios
+alone. The segments are long, because Magic extracts every one as a device;
+`reduce_pex.py` merges them again for simulation.
 
 | Resistor | Schematic | Drawn |
 |---|---|---|
