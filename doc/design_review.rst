@@ -134,7 +134,8 @@ so.
        The README gives the CPU time of one run and of CI. With integrator 1
        drawn, its reduced extraction (layout/reduce_pex.py and its tests)
        runs modulator_dc at tt in 304 CPU-seconds against 287 on the
-       schematic, where Magic's own extraction took 379.
+       schematic (same machine and load); Magic's unreduced extraction took
+       13.6 CPU-minutes in an earlier scratch run.
    * - F2
      - In trim mode at tt the bridge's 5 to 7 µA and 1.4 pC packets drove
        v1 from 0.35 to 1.18 V per side, v2 to the rails and DOUT to 0.
