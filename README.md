@@ -85,7 +85,8 @@ and its planted fault (a C1 unit strapped to the wrong bit) fails LVS.
 `make pex` takes Magic's extraction of it and merges parallel transistors and
 series resistor segments (layout/reduce_pex.py), so that a whole-modulator run
 on the drawn block costs about what one on the schematic does (304 against
-287 CPU-seconds at tt). signoff/integrator1.toml simulates that netlist: OTA1's
+287 CPU-seconds for modulator_dc at tt, scratch runs of 2026-12-21 on the same
+machine and load). signoff/integrator1.toml simulates that netlist: OTA1's
 loop at tt, ss_cold and ff_hot, and the whole modulator's start-up at tt. The
 configuration of the locked rows still simulates the schematic, because the
 drawn block misses some of them at the corners (signoff/pending and the
