@@ -83,8 +83,8 @@ $(BUILD)/gds/integrator1.gds: layout/integrator1.tcl layout/extblock.py
 
 # The simulated netlist of the drawn block: Magic's extraction (-D pex= takes
 # the project's netlist out of the configuration) with parallel transistors and
-# series resistor segments merged, which makes a whole-modulator run 2.3 times
-# faster.
+# series resistor segments merged and weak couplings grounded, so that a
+# whole-modulator run costs about what it does on the schematic.
 pex: $(BUILD)/pex/integrator1.spice
 
 $(BUILD)/pex/integrator1.spice: $(BUILD)/gds/integrator1.gds $(LVS_CELLS:%=$(BUILD)/lvs/%.sp) layout/reduce_pex.py
