@@ -63,10 +63,8 @@ LFBP fbp vinpb 1e3
 LFBN fbn vinnb 1e3
 
 * The CMFB sense node has no DC path with the switches static; it is tied to
-* the output common mode for the operating point and let go at 100 ns, under
-* its schematic and its extracted name (see benches/ota1_loop.sp).
+* the output common mode for the operating point and let go at 100 ns.
 BCMDC v1p xi1.xota.vcm_sense i=(v(v1p)/2+v(v1n)/2-v(xi1.xota.vcm_sense))*(time<100n ? 1m : 0)
-BCMDCD v1p xi1.xota_vcm_sense i=(v(v1p)/2+v(v1n)/2-v(xi1.xota_vcm_sense))*(time<100n ? 1m : 0)
 
 * differential charge into the summing nodes, one volt per coulomb
 * We integrate the current on a capacitor because it shares the solver's own

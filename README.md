@@ -54,7 +54,6 @@ listed with their reasons in signoff/pending.
 | ota2_phase_margin (≥ 55°) | 88.0 | 95.7 | 90.8 | 80.5 | — |
 | cmfb1_startup (≤ 20 µs) | 6.2 | 7.7 | 6.9 | 7.6 | — |
 | cmfb2_startup (≤ 20 µs) | 7.4 | 11.4 | 9.5 | 24.2 | — |
-| cmfb1_startup, extracted integrator 1 | 8.9 | — | — | — | — |
 | input_noise (≤ 60 µVrms), an estimate | — | — | 45.4 | — | — |
 | integrator_rc (≤ 4 %) | 1.22 | 1.81 | 1.28 | 2.61 | — |
 | bridge_balance, our own (≤ 2 %), at 27 C | 1.19 | 0.79 | — | 1.77 | — |
@@ -86,10 +85,11 @@ and its planted fault (a C1 unit strapped to the wrong bit) fails LVS.
 series resistor segments (layout/reduce_pex.py), so that a whole-modulator run
 on the drawn block costs about what one on the schematic does (304 against
 287 CPU-seconds for modulator_dc at tt, scratch runs of 2026-12-21 on the same
-machine and load). signoff/integrator1.toml simulates that netlist: OTA1's
-loop at tt, ss_cold and ff_hot, and the whole modulator's start-up at tt. The
-configuration of the locked rows still simulates the schematic, because the
-drawn block misses some of them at the corners (signoff/pending and the
+machine and load). signoff/integrator1.toml runs OTA1's loop on that netlist
+at tt, ss_cold and ff_hot. The configuration of the locked rows still
+simulates the schematic, because the drawn block misses some of them at the
+corners: in scratch runs of the start-up bench on it, cmfb1_startup is 8.9 µs
+at tt but 24.45 µs at ss_cold and 24.70 µs at ff_hot (signoff/pending and the
 design failure log).
 
 ![Integrator 1](doc/integrator1_layout.png)

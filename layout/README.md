@@ -13,8 +13,8 @@ after its end nets, and sends couplings under 1 fF to ground. That netlist has
 137 MOS, 24 rppd and about 800 capacitors against Magic's 298, 262 and 3809,
 and a whole-modulator run on it costs about what one on the schematic does.
 `signoff run signoff/integrator1.toml` checks DRC and LVS, checks that the
-reduced netlist still matches the schematic, and runs OTA1's loop and the
-start-up bench on it; `layout/render.py` draws `doc/integrator1_layout.png`.
+reduced netlist still matches the schematic, and runs OTA1's loop bench on
+it; `layout/render.py` draws `doc/integrator1_layout.png`.
 
 ## Floorplan
 
