@@ -70,8 +70,8 @@ block budgets of the plan:
 |---|---|---|---|---|
 | OTA1 phase margin (≥ 55°) | 82.6 | 70.3 | 76.2 | 83.8 |
 | OTA2 phase margin (≥ 55°) | 86.8 | 85.0 | 90.9 | 80.2 |
-| OTA1 output common mode (≤ 10 mV) | 1.72 | 0.58 | 1.37 | 1.22 |
-| OTA2 output common mode (≤ 10 mV) | 2.16 | 0.66 | 2.20 | 2.13 |
+| OTA1 output common mode (≤ 10 mV) | 1.74 | 0.51 | 1.40 | 1.25 |
+| OTA2 output common mode (≤ 10 mV) | 2.20 | 0.67 | 2.24 | 2.14 |
 | comparator decision at 1 mV (≤ 10 ns) | 0.65 | 2.16 | 0.40 | 0.61 |
 | DAC switch resistance (≤ 2.5 kOhm) | 0.69 | 1.99 | 0.48 | 0.73 |
 | DAC leakage (≤ 5 nA) | 2.31 | 0.00 | 1.88 | 1.26 |
@@ -117,10 +117,11 @@ failed is listed in signoff/pending, which `make check` prints first.
 
 One modulator_dc run at tt takes 4.4 CPU-minutes (`make modulator` on a
 clean clone, 2026-12-21, +0.5 FS); it is the longest bench. The whole CI run
-took 30.2 minutes on 8 cores and 161.4 CPU-minutes (.ci/run on a clean clone
-of the final commit, 2026-12-21): under the 200 CPU-minutes, but 0.2 minutes
-over the 30-minute aim. A 2-core machine would need about 81 minutes, inside
-CI's limit of 120.
+took 26.1 minutes on 8 cores and 160.7 CPU-minutes (.ci/run on a clean clone
+of commit e8d2b76, 2026-12-21, with another job on up to two of the cores):
+inside the 30-minute aim and the 200 CPU-minutes. The three configurations
+run side by side, the locked rows' on every core and the other two on one and
+two. A 2-core machine would need about 81 minutes, inside CI's limit of 120.
 
 The block benches build their loads and bias from the blocks' own
 subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
