@@ -236,6 +236,18 @@ proc net {name args} {
     set nets($name) $args
 }
 
+# Slots of a channel that hold a net. Two nets whose tracks do not overlap
+# can share one slot, written a|b.
+proc slots {tracks name} {
+    set out {}
+    set k 0
+    foreach t $tracks {
+        if {$name in [split $t |]} { lappend out $k }
+        incr k
+    }
+    return $out
+}
+
 proc place_rows {} {
     global row_order rows pin rowof net_order nets chan order
     set y 0.0
@@ -277,7 +289,7 @@ proc place_rows {} {
         set tracks {}
         if {[info exists order($r)]} { set tracks $order($r) }
         foreach n $net_order {
-            if {$n in $tracks} continue
+            if {[slots $tracks $n] ne {}} continue
             foreach t $nets($n) {
                 if {$rowof([lindex $t 0]) eq $r} { lappend tracks $n; break }
             }
@@ -294,7 +306,9 @@ proc place_rows {} {
 # Each net gets one Metal3 track in the channel above every row it touches,
 # reached from each terminal by a straight Metal4 riser. A net that touches
 # more than one row also gets a Metal4 trunk at the left edge, which ties its
-# tracks together.
+# tracks together. The N replica of the pilot bridge has its trunks on the
+# right edge of the C1 array instead (`right_trunk`), and VSS has shield
+# trunks there too, which join its tracks in the replica rows only.
 
 # DAC channels and trunks
 
@@ -335,16 +349,22 @@ array set partner {ota_csp_top ota_csn_top ota_csn_top ota_csp_top ota_csp_bot o
 lappend trunks ota_csn_top ota_csn_bot VSS ota_csp_bot ota_csp_top VSS
 
 proc draw_net {name} {
-    global nets pin rowof chan row_order trunks ports order partner
+    global nets pin rowof chan row_order trunks ports order partner right_trunk units_n replica_rows
     set used {}
     foreach r $row_order {
-        if {$name in $chan($r,tracks)} { lappend used $r }
+        if {[slots $chan($r,tracks) $name] ne {}} { lappend used $r }
     }
     foreach t $nets($name) { lappend terms($rowof([lindex $t 0])) $t }
 
-    if {[llength $used] > 1 && $name ni $trunks} { lappend trunks $name }
     set xts {}
-    foreach k [lsearch -all -exact $trunks $name] { lappend xts [expr {-3.5 - 1.2 * $k}] }
+    set rxs {}
+    if {[info exists right_trunk($name)]} { set rxs $right_trunk($name) }
+    if {$name ni $units_n} {
+        if {[llength $used] > 1 && $name ni $trunks} { lappend trunks $name }
+        foreach k [lsearch -all -exact $trunks $name] { lappend xts [expr {-3.5 - 1.2 * $k}] }
+    }
+    set rlo 1e9
+    set rhi -1e9
 
     set ylo 1e9
     set yhi -1e9
@@ -352,9 +372,11 @@ proc draw_net {name} {
     foreach r $used {
         set shielding [expr {$name eq "VSS" && [info exists order($r)]}]
         set with_terms [info exists terms($r)]
-        foreach k [lsearch -all -exact $chan($r,tracks) $name] {
+        foreach k [slots $chan($r,tracks) $name] {
             set yt [expr {$chan($r,y) + 1.2 * $k}]
-            set xs $xts
+            set xrs {}
+            if {$r in $replica_rows} { set xrs $rxs }
+            set xs [concat $xts $xrs]
             if {$with_terms} {
                 foreach t $terms($r) {
                     lassign $pin([join $t ,]) x y
@@ -370,9 +392,13 @@ proc draw_net {name} {
                     if {$rowof([lindex $t 0]) eq $r} { lappend xs [lindex $pin([join $t ,]) 0] }
                 }
             }
-            foreach xt $xts { cut 3 $xt $yt }
+            foreach xt [concat $xts $xrs] { cut 3 $xt $yt }
             set ylo [expr {min($ylo, $yt)}]
             set yhi [expr {max($yhi, $yt)}]
+            if {$xrs ne {}} {
+                set rlo [expr {min($rlo, $yt)}]
+                set rhi [expr {max($rhi, $yt)}]
+            }
             set x1 [tcl::mathfunc::min {*}$xs]
             set x2 [tcl::mathfunc::max {*}$xs]
             rect m3 [expr {$x1 - 0.2}] [expr {$yt - 0.15}] [expr {$x2 + 0.2}] [expr {$yt + 0.15}]
@@ -386,6 +412,9 @@ proc draw_net {name} {
     }
     foreach xt $xts {
         rect m4 [expr {$xt - 0.15}] $ylo [expr {$xt + 0.15}] $yhi
+    }
+    foreach xt $rxs {
+        rect m4 [expr {$xt - 0.15}] $rlo [expr {$xt + 0.15}] $rhi
     }
 }
 
@@ -652,18 +681,21 @@ foreach k {0 1 2 3} {
 extend_row res \
     rap dev_rpa rbp dev_rpb rpp dev_rpp rjp dev_r100k \
     rjn dev_r100k rpn dev_rpp rbn dev_rpb ran dev_rpa
-extend_row c1fix rfp dev_repfix cj dev_cj rfn dev_repfix
+# the replicas' fixed parts at the row ends, below their blocks
+prepend_row c1fix rfp dev_repfix
+extend_row c1fix cj dev_cj rfn dev_repfix
 
 # The replica banks (cnom = 1 pF) join the C1 array in two blocks of 3 by 5,
 # left and right of C1's dummy ring, with an outer ring of their own size.
-# The right block is the left one mirrored through the centre of the array,
-# so every bit of both replicas is centred on the array, as C1's bits are.
+# The P replica fills the left block and the N replica the right one, each
+# with every bit centred on its own block, so that neither replica's tracks
+# cross the other's units.
 set rep_map {
-    {P3 N3 P2}
-    {N3 P3 N1}
-    {P0 N2 P1}
-    {N2 P3 N3}
-    {P2 N3 P3}
+    {P3 P2 P3}
+    {P3 P1 P3}
+    {P2 P0 P2}
+    {P3 P1 P3}
+    {P3 P2 P3}
 }
 set rep_units {}
 for {set r 0} {$r < 7} {incr r} {
@@ -677,7 +709,7 @@ for {set r 0} {$r < 7} {incr r} {
             continue
         }
         set code [lindex $rep_map [expr {$r - 1}] [expr {$c - 1}]]
-        set mirror [string map {P0 N0} $code]
+        set mirror [string map {P N} $code]
         lappend left rpu_[string tolower $code]_${r}_l$c dev_repunit
         lappend right rpu_[string tolower $mirror]_${r}_r$c dev_repunit
         lappend rep_units [list rpu_[string tolower $code]_${r}_l$c $code] \
@@ -752,9 +784,59 @@ foreach inst $rep_dummies {
     lappend nets(VSS) [list $inst t] [list $inst b]
 }
 
+# replica channels and trunks
+
+# Y, the replica plate that is sampled onto J, counts any capacitance to X or
+# to a unit net in the other state as part of the replica, and any
+# capacitance to the other half's X as a part taken off. Ground and the code
+# lines hardly matter. Each replica's nets therefore stay on its own side, and
+# a VSS shield runs between any two nets of one replica. The P replica's
+# trunks are the innermost on the left, and the N replica's mirror them on
+# the right edge of the array. In a channel, a P net and its N partner share
+# one slot where their tracks do not overlap. In the tsn row Y and X of both
+# sides reach the bridge's switches, so there they take slots of their own.
+set replica_p {pb_yp VSS pbp_u0 VSS pbp_u1 VSS pbp_u2 VSS pbp_u3 VSS pb_xp}
+set replica_n {pb_yn VSS pbn_u0 VSS pbn_u1 VSS pbn_u2 VSS pbn_u3 VSS pb_xn}
+set replica_rows {c1fix c1r0 c1r1 c1r2 c1r3 c1r4 c1r5 c1r6 tsn tsp}
+set trunks [concat $replica_p $trunks]
+
+proc in_row {name r} {
+    global nets rowof
+    foreach t $nets($name) {
+        if {$rowof([lindex $t 0]) eq $r} { return 1 }
+    }
+    return 0
+}
+
+# each P net with its N partner in one slot, a VSS shield between slots
+proc shared_slots {r p_nets n_nets} {
+    set out {}
+    foreach a $p_nets b $n_nets {
+        set slot {}
+        if {[in_row $a $r]} { lappend slot $a }
+        if {[in_row $b $r]} { lappend slot $b }
+        if {$slot ne {}} { lappend out [join $slot |] VSS }
+    }
+    return [lrange $out 0 end-1]
+}
+
+set units_p {pb_yp pbp_u0 pbp_u1 pbp_u2 pbp_u3 pb_xp}
+set units_n {pb_yn pbn_u0 pbn_u1 pbn_u2 pbn_u3 pb_xn}
+foreach r {c1fix c1r1 c1r2 c1r3 c1r4 c1r5 tsp} {
+    set order($r) [shared_slots $r $units_p $units_n]
+}
+set order(tsn) [concat [shared_slots tsn [lrange $units_p 1 end-1] [lrange $units_n 1 end-1]] \
+    VSS pb_yp VSS pb_xn pb_xp VSS pb_yn]
+
 # draw
 
 place_rows
+set mirror [expr {[lindex $pin(rpd_1_l0,bbox) 0] + [lindex $pin(rpd_1_r0,bbox) 2]}]
+set k 0
+foreach n $replica_n {
+    lappend right_trunk($n) [expr {$mirror + 3.5 + 1.2 * $k}]
+    incr k
+}
 foreach n $net_order { draw_net $n }
 
 load integrator1

@@ -20,7 +20,8 @@ it; `layout/render.py` draws `doc/integrator1_layout.png`.
 
 Devices sit in rows. Every net has one Metal3 track in the channel above each
 row it touches, reached from each terminal by a straight Metal4 riser, and a
-net that touches several rows has a Metal4 trunk on the left edge. A MOS has
+net that touches several rows has a Metal4 trunk on the left edge (the pilot
+bridge's N replica has its trunks on the right edge of the C1 array). A MOS has
 its even diffusion strips on a Metal1 bar below the device, its odd strips on
 a Metal2 bar below that and its gates on a Metal1 bar along the contacts. A
 MIM capacitor brings its bottom plate out to the left on Metal5 and its top
@@ -61,7 +62,7 @@ shields. Nets of the channel that are not listed follow in net order.
 | clp | VSS - AP AN - VSS - LPP TOPP - VSS - TOPN LPN - VSS |
 | dacn, dacp | VSS LPP TOPP VSS TOPN LPN VSS |
 | res | VSS AN S1N LPP LPN S1P AP VSS |
-| trunks | VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS |
+| trunks, after the bridge replica's | VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS |
 
 The rows place the two halves' terminals at different distances from the
 trunks (TOPN's switches sit to the right of TOPP's, for example), so the P
@@ -104,20 +105,101 @@ must differ by less than 3 fF.
 
 | Plate | Total | To PHI1, PHI1B, PHI2, PHI2B | Largest to an OTA net | To the other half's top, bottom plate |
 |---|---|---|---|---|
-| csp_top | 71.5 fF | 0.44, 0.57, 0.36, 0.53 fF | 0.23 fF (cmfb) | 0.25, 0.24 fF |
-| csp_bot | 70.5 fF | 0.51, 0.68, 0.47, 0.69 fF | 0.16 fF (cmfb) | 0.31, 0.26 fF |
-| csn_top | 71.7 fF | 0.60, 0.73, 0.51, 0.69 fF | 0.23 fF (cmfb) | 0.25, 0.31 fF |
-| csn_bot | 70.5 fF | 0.59, 0.76, 0.55, 0.76 fF | 0.87 fF (cmfb) | 0.24, 0.26 fF |
+| csp_top | 76.1 fF | 0.44, 0.57, 0.36, 0.53 fF | 0.23 fF (cmfb) | 0.25, 0.24 fF |
+| csp_bot | 75.1 fF | 0.51, 0.68, 0.47, 0.69 fF | 0.16 fF (cmfb) | 0.31, 0.26 fF |
+| csn_top | 76.3 fF | 0.60, 0.73, 0.51, 0.69 fF | 0.23 fF (cmfb) | 0.25, 0.31 fF |
+| csn_bot | 75.1 fF | 0.59, 0.76, 0.55, 0.76 fF | 0.87 fF (cmfb) | 0.24, 0.26 fF |
 
 The largest term, csn_bot to cmfb, is between the tabs of XCSN and XCI,
 which sit 2 um apart in the occ row.
+
+## Bridge wiring
+
+The pilot bridge balances each half's 1 pF replica of C1 against R_p, and one
+code of the trim is 28 fF of replica, or 2.8 % of R_in*C1*f_s. The replica's
+plate Y is switched onto J in phi2 and back to VCM in phi1, so it samples
+charge through every capacitance it sees. Capacitance from Y to X, or between
+two unit nets of which one is on and the other off, adds to the replica just
+as a unit does. Capacitance from Y to the other half's X, or to its units
+that are on, takes the same amount off, because the halves are driven in
+antiphase. Capacitance from Y to ground, to a code line or to the other
+half's Y hardly moves the balance. With no cross terms, Y at 186 fF and at
+430 fF (the shielded layout of the first attempt) balanced at the same code,
+about 3 codes below the schematic, because both carried about 100 fF of own
+Y to X coupling at code 3.
+
+Each replica net therefore stays on its own side and away from its replica's
+other nets:
+
+* The P replica fills the left 3 by 5 block and the N replica the right one,
+  with every bit centred on its own block.
+* The P replica's trunks are the innermost on the left, with a VSS shield
+  between each two, and the N replica's mirror them on the right edge of the
+  array (`right_trunk`). VSS has shield trunks there too, which join its
+  tracks in the replica rows only.
+* In the c1fix, array and tsp channels the P and N tracks do not overlap, so a
+  P net and its N partner share one slot (written a|b in `order`), with VSS
+  between slots. The replicas' fixed parts sit at the ends of the c1fix row
+  for this.
+* In the tsn channel, Y and X of both halves reach the bridge's switches near
+  the middle of the row, so they take slots of their own.
+
+| Channel or trunks | Order, from the row up or from the block outwards |
+|---|---|
+| trunks, left | YP VSS U0P VSS U1P VSS U2P VSS U3P VSS XP, then the DAC's |
+| trunks, right | YN VSS U0N VSS U1N VSS U2N VSS U3N VSS XN |
+| c1fix | YP\|YN VSS XP\|XN |
+| c1r1 to c1r5 | the row's Y and unit nets in the trunks' order, one P\|N pair per slot, VSS between slots |
+| tsp | YP\|YN VSS U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS U3P\|U3N VSS XP\|XN |
+| tsn | U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS U3P\|U3N VSS YP VSS XN XP VSS YN |
+
+Here U0P stands for the P replica's bit-0 unit net (xpb_xrepp_u0), and the
+other bridge nets drop their xpb_ prefix. The terms that count are read from
+Magic's raw extraction (`build/extracted/integrator1.spice`) by grouping, at a
+given code, Y with the units that are off and X with those that are on:
+
+| Code | Y group to own X group, P / N | Y group to other half's X group, P / N |
+|---|---|---|
+| 0 | 14.1 / 13.7 fF | 0.4 / 0.1 fF |
+| 3 | 17.4 / 17.5 fF | 0.3 / 0.2 fF |
+| 6 | 19.9 / 19.9 fF | 0.2 / 0.2 fF |
+
+YP to YN is 0.5 fF. Y carries 193 / 179 fF in all, X 131 / 111 fF and J
+155 / 162 fF. With every capacitance on the bridge's nets taken out of the
+reduced netlist, the balance at tt was 5.99, so the own term that is left
+costs about a sixth of a code there.
+
+The pilot bridge bench (benches/pilot_bridge.sp) on the drawn block:
+
+| Corner | Balance, drawn | Code, drawn | bridge_balance, drawn | R_in*C1*f_s exact at code | bridge_balance, schematic |
+|---|---|---|---|---|---|
+| tt | 5.83 | 6 | 1.19 % | 6.42 | 1.19 % |
+| ss_cold | 0.43 | 0 | 0.79 % | 0.23 | 0.79 % |
+| ff_hot | 13.41 | 13 | 4.04 % | 14.78 | 1.77 % |
+
+The row is missed at ff_hot, where the balance rounds to code 13 and needs
+code 14, 0.09 code higher. At ss_cold it sits 0.07 code below the point where
+it rounds to code 1 (2.6 %). The own term is smallest at code 0, where it is
+X to the units that are off, and largest at high codes, where it is Y to the
+units that are on, so taking Y to unit coupling out of the switch rows and
+the array would raise the balance at ff_hot and leave ss_cold alone. A
+constant term does not fit both corners, as the 8 fF cross term below shows.
+Layouts tried on the way:
+
+| Layout | Own term at code 3, P / N | Cross term at code 3, P / N | Y, P / N | Balance at tt | Balance at ss_cold |
+|---|---|---|---|---|---|
+| both sides in both blocks, no shields | 60 / 96 fF | 105 / 44 fF | 434 / 437 fF | code 6 | code 2 |
+| one side per block, adjacent trunks | 103 / 93 fF | 0.3 / 0.2 fF | 186 / 188 fF | 2.87 | below 0 |
+| as above, tracks alternating P and N | 34 / 30 fF | 0.3 / 0.2 fF | 171 / 194 fF | 5.15 | 0.18 |
+| shields, 8 fF of Y to the other X in tsn | 17 / 18 fF | 8.3 / 8.2 fF | 194 / 194 fF | 6.14 | 0.71 |
+| shields (kept) | 17 / 18 fF | 0.3 / 0.2 fF | 193 / 179 fF | 5.83 | 0.43 |
 
 ## Matching
 
 | Group | Arrangement |
 |---|---|
 | C1, both sides | 30 units in one 6 by 5 array (`c1_map`). Units mirrored through the centre share a bit, so every bit but bit 0 is centred; the two bit-0 units sit side by side at the centre. A ring of dummy units surrounds it. |
-| Replica banks | Two 3 by 5 blocks left and right of C1's ring (`rep_map`), the right one the left mirrored through the array centre, with an outer ring of their own dummies |
+| Replica banks | Two 3 by 5 blocks left and right of C1's ring (`rep_map`), the P replica on the left and the N replica on the right, each bit centred on its block, with an outer ring of their own dummies |
 | C_lp,in, C_lp, C_s | One row, P and N units mirrored about its centre |
 | OTA1 input pair | Each device as two halves, crossed over two rows, a dummy at each row end |
 | R0, R1, R, Rz | One row, mirrored about its centre |
@@ -159,19 +241,20 @@ extracted netlist replaces.
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | match |
-| Area | 638 222 um2 |
+| Area | 631 818 um2 |
 
 OTA1's loop bench (benches/ota1_loop.sp) on the extracted block, against the
 schematic:
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
 |---|---|---|---|---|
-| tt | 69.4 deg | 71.2 deg | 4.10 MHz | 6.30 MHz |
-| ss_cold | 64.1 deg | 61.1 deg | 5.13 MHz | 7.99 MHz |
-| ff_hot | 73.4 deg | 81.7 deg | 2.95 MHz | 4.16 MHz |
+| tt | 69.4 deg | 71.2 deg | 3.92 MHz | 6.30 MHz |
+| ss_cold | 64.8 deg | 61.1 deg | 4.90 MHz | 7.99 MHz |
+| ff_hot | 72.7 deg | 81.7 deg | 2.85 MHz | 4.16 MHz |
 
 The crossover falls by about a third because the wiring adds to the summing
-nodes. The wiring capacitance below is read from `build/pex/integrator1.spice`,
+nodes. The bridge replica's shields and trunks add about 40 fF of that to S1P
+and S1N. The wiring capacitance below is read from `build/pex/integrator1.spice`,
 the reduced netlist that the benches simulate. A net's total sums every
 capacitor on it, and a pair reads as, for example:
 
@@ -180,13 +263,13 @@ capacitor on it, and a pair reads as, for example:
 
 | Net | Extracted, P / N | Estimate |
 |---|---|---|
-| S1P, S1N | 374 / 378 fF, of which 97 fF between them | 30 fF |
-| XP, XN | 159 / 179 fF | 20 fF |
-| AP, AN | 164 / 163 fF | 40 fF |
-| LPP, LPN | 160 / 161 fF | 40 + 10 fF |
-| TOPP, TOPN | 75 / 76 fF | 10 fF |
-| O1P, O1N | 152 / 170 fF | 10 fF |
-| gp, gn | 125 / 125 fF, of which 40 fF between them | 5 fF |
+| S1P, S1N | 413 / 423 fF, of which 104 fF between them | 30 fF |
+| XP, XN | 178 / 199 fF | 20 fF |
+| AP, AN | 167 / 165 fF | 40 fF |
+| LPP, LPN | 166 / 167 fF | 40 + 10 fF |
+| TOPP, TOPN | 80 / 80 fF | 10 fF |
+| O1P, O1N | 156 / 175 fF | 10 fF |
+| gp, gn | 131 / 131 fF, of which 43 fF between them | 5 fF |
 
 Between the DAC nets:
 
@@ -195,9 +278,9 @@ Between the DAC nets:
 | TOPP to TOPN | 0.5 fF |
 | TOPP to LPN, TOPN to LPP | 0.3 fF, 0.5 fF |
 | LPP to AN, LPN to AP | 2.1 fF, 2.1 fF |
-| TOPP to LPP, TOPN to LPN | 23.7 fF, 23.6 fF |
-| LPP to LPN | 19.8 fF |
-| AP to AN | 48.2 fF |
+| TOPP to LPP, TOPN to LPN | 25.4 fF, 25.3 fF |
+| LPP to LPN | 20.4 fF |
+| AP to AN | 48.7 fF |
 
 Most of the wiring capacitance is the Metal3 tracks and Metal4 trunks that
 run beside each other, or beside a shield, at 1.2 um. Outside the DAC nets
