@@ -349,7 +349,7 @@ array set partner {ota_csp_top ota_csn_top ota_csn_top ota_csp_top ota_csp_bot o
 lappend trunks ota_csn_top ota_csn_bot VSS ota_csp_bot ota_csp_top VSS
 
 proc draw_net {name} {
-    global nets pin rowof chan row_order trunks ports order partner right_trunk units_n replica_rows
+    global nets pin rowof chan row_order trunks ports order partner right_trunk units_n replica_rows reach
     set used {}
     foreach r $row_order {
         if {[slots $chan($r,tracks) $name] ne {}} { lappend used $r }
@@ -377,6 +377,7 @@ proc draw_net {name} {
             set xrs {}
             if {$r in $replica_rows} { set xrs $rxs }
             set xs [concat $xts $xrs]
+            if {[info exists reach($name,$r)]} { lappend xs $reach($name,$r) }
             if {$with_terms} {
                 foreach t $terms($r) {
                     lassign $pin([join $t ,]) x y
@@ -825,8 +826,14 @@ set units_n {pb_yn pbn_u0 pbn_u1 pbn_u2 pbn_u3 pb_xn}
 foreach r {c1fix c1r1 c1r2 c1r3 c1r4 c1r5 tsp} {
     set order($r) [shared_slots $r $units_p $units_n]
 }
-set order(tsn) [concat [shared_slots tsn [lrange $units_p 1 end-1] [lrange $units_n 1 end-1]] \
-    VSS pb_yp VSS pb_xn pb_xp VSS pb_yn]
+# Y of each side runs beside the other side's bit-3 unit net along the whole
+# tsn row, 8 fF each. With bit 3 off that is Y to Y and does not count. With
+# it on, it takes off the replica about what the own terms that grow with the
+# code add at the top codes, where the balance sits on fast dies.
+set order(tsn) [concat [shared_slots tsn [lrange $units_p 1 3] [lrange $units_n 1 3]] \
+    VSS pb_yp pbn_u3 VSS pbp_u3 pb_yn VSS pb_xn pb_xp]
+set reach(pbn_u3,tsn) 0.0
+set reach(pb_yn,tsn) 0.0
 
 # draw
 

@@ -123,7 +123,7 @@ two unit nets of which one is on and the other off, adds to the replica just
 as a unit does. Capacitance from Y to the other half's X, or to its units
 that are on, takes the same amount off, because the halves are driven in
 antiphase. Capacitance from Y to ground, to a code line or to the other
-half's Y hardly moves the balance. With no cross terms, Y at 186 fF and at
+half's Y moves the balance far less. With no cross terms, Y at 186 fF and at
 430 fF (the shielded layout of the first attempt) balanced at the same code,
 about 3 codes below the schematic, because both carried about 100 fF of own
 Y to X coupling at code 3.
@@ -143,6 +143,11 @@ other nets:
   for this.
 * In the tsn channel, Y and X of both halves reach the bridge's switches near
   the middle of the row, so they take slots of their own.
+* In the tsn channel, too, each Y runs beside the other half's bit-3 unit net
+  along the whole row, 8 fF per side. This is deliberate. With bit 3 off it
+  is Y to Y and counts little (0.06 code at ss_cold), and with bit 3 on it
+  takes off the replica about what the own terms that grow with the code add
+  at the top codes, where the balance sits on fast dies.
 
 | Channel or trunks | Order, from the row up or from the block outwards |
 |---|---|
@@ -151,7 +156,7 @@ other nets:
 | c1fix | YP\|YN VSS XP\|XN |
 | c1r1 to c1r5 | the row's Y and unit nets in the trunks' order, one P\|N pair per slot, VSS between slots |
 | tsp | YP\|YN VSS U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS U3P\|U3N VSS XP\|XN |
-| tsn | U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS U3P\|U3N VSS YP VSS XN XP VSS YN |
+| tsn | U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS YP U3N VSS U3P YN VSS XN XP |
 
 Here U0P stands for the P replica's bit-0 unit net (xpb_xrepp_u0), and the
 other bridge nets drop their xpb_ prefix. The terms that count are read from
@@ -160,39 +165,43 @@ given code, Y with the units that are off and X with those that are on:
 
 | Code | Y group to own X group, P / N | Y group to other half's X group, P / N |
 |---|---|---|
-| 0 | 14.1 / 13.7 fF | 0.4 / 0.1 fF |
-| 3 | 17.4 / 17.5 fF | 0.3 / 0.2 fF |
-| 6 | 19.9 / 19.9 fF | 0.2 / 0.2 fF |
+| 0 | 14.2 / 13.9 fF | 0.4 / 0.5 fF |
+| 3 | 17.5 / 17.7 fF | 0.3 / 0.6 fF |
+| 6 | 20.0 / 20.1 fF | 0.2 / 0.6 fF |
+| 12 | 23.9 / 23.7 fF | 8.2 / 8.3 fF |
+| 15 | 24.5 / 24.4 fF | 8.1 / 8.4 fF |
 
-YP to YN is 0.5 fF. Y carries 193 / 179 fF in all, X 131 / 111 fF and J
-155 / 162 fF. With every capacitance on the bridge's nets taken out of the
-reduced netlist, the balance at tt was 5.99, so the own term that is left
-costs about a sixth of a code there.
+The Y groups couple by 16.5 fF below code 8 and by 0.3 fF above. Y carries
+191 / 191 fF in all, X 131 / 113 fF and J 155 / 162 fF. With every
+capacitance on the bridge's nets taken out of the reduced netlist, the
+balance at tt was 5.99, so the own term that is left costs about a sixth of
+a code there.
 
 The pilot bridge bench (benches/pilot_bridge.sp) on the drawn block:
 
 | Corner | Balance, drawn | Code, drawn | bridge_balance, drawn | R_in*C1*f_s exact at code | bridge_balance, schematic |
 |---|---|---|---|---|---|
-| tt | 5.83 | 6 | 1.19 % | 6.42 | 1.19 % |
-| ss_cold | 0.43 | 0 | 0.79 % | 0.23 | 0.79 % |
-| ff_hot | 13.41 | 13 | 4.04 % | 14.78 | 1.77 % |
+| tt | 5.89 | 6 | 1.19 % | 6.42 | 1.19 % |
+| ss_cold | 0.495 | 0 | 0.79 % | 0.23 | 0.79 % |
+| ff_hot | 13.71 | 14 | 1.77 % | 14.78 | 1.77 % |
 
-The row is missed at ff_hot, where the balance rounds to code 13 and needs
-code 14, 0.09 code higher. At ss_cold it sits 0.07 code below the point where
-it rounds to code 1 (2.6 %). The own term is smallest at code 0, where it is
-X to the units that are off, and largest at high codes, where it is Y to the
-units that are on, so taking Y to unit coupling out of the switch rows and
-the array would raise the balance at ff_hot and leave ss_cold alone. A
-constant term does not fit both corners, as the 8 fF cross term below shows.
-Layouts tried on the way:
+The margins are thin. At ss_cold the balance (0.495) sits just below the
+point where it rounds to code 1 (2.6 %), and at ff_hot 0.21 code above the
+point where it rounds to code 13 (4.0 %). The own term is smallest at code 0,
+where it is X to the units that are off, and largest at the top codes, where
+it is Y to the units that are on, so no constant term fits both corners, as
+the 8 fF cross term in the table below shows. Taking Y to unit coupling out
+of the switch rows and the array would widen both margins. Layouts tried on
+the way:
 
-| Layout | Own term at code 3, P / N | Cross term at code 3, P / N | Y, P / N | Balance at tt | Balance at ss_cold |
-|---|---|---|---|---|---|
-| both sides in both blocks, no shields | 60 / 96 fF | 105 / 44 fF | 434 / 437 fF | code 6 | code 2 |
-| one side per block, adjacent trunks | 103 / 93 fF | 0.3 / 0.2 fF | 186 / 188 fF | 2.87 | below 0 |
-| as above, tracks alternating P and N | 34 / 30 fF | 0.3 / 0.2 fF | 171 / 194 fF | 5.15 | 0.18 |
-| shields, 8 fF of Y to the other X in tsn | 17 / 18 fF | 8.3 / 8.2 fF | 194 / 194 fF | 6.14 | 0.71 |
-| shields (kept) | 17 / 18 fF | 0.3 / 0.2 fF | 193 / 179 fF | 5.83 | 0.43 |
+| Layout | Own term at code 3, P / N | Cross term at code 3, P / N | Y, P / N | Balance at tt | at ss_cold | at ff_hot |
+|---|---|---|---|---|---|---|
+| both sides in both blocks, no shields | 60 / 96 fF | 105 / 44 fF | 434 / 437 fF | code 6 | code 2 | |
+| one side per block, adjacent trunks | 103 / 93 fF | 0.3 / 0.2 fF | 186 / 188 fF | 2.87 | below 0 | |
+| as above, tracks alternating P and N | 34 / 30 fF | 0.3 / 0.2 fF | 171 / 194 fF | 5.15 | 0.18 | |
+| shields, Y beside the other X in tsn | 17 / 18 fF | 8.3 / 8.2 fF | 194 / 194 fF | 6.14 | 0.71 | |
+| shields | 17 / 18 fF | 0.3 / 0.2 fF | 193 / 179 fF | 5.83 | 0.43 | 13.41 |
+| shields, Y beside the other bit 3 in tsn (kept) | 18 / 18 fF | 0.3 / 0.6 fF | 191 / 191 fF | 5.89 | 0.495 | 13.71 |
 
 ## Matching
 
@@ -263,7 +272,7 @@ capacitor on it, and a pair reads as, for example:
 
 | Net | Extracted, P / N | Estimate |
 |---|---|---|
-| S1P, S1N | 413 / 423 fF, of which 104 fF between them | 30 fF |
+| S1P, S1N | 414 / 423 fF, of which 104 fF between them | 30 fF |
 | XP, XN | 178 / 199 fF | 20 fF |
 | AP, AN | 167 / 165 fF | 40 fF |
 | LPP, LPN | 166 / 167 fF | 40 + 10 fF |
