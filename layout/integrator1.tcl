@@ -827,9 +827,10 @@ foreach r {c1fix c1r1 c1r2 c1r3 c1r4 c1r5 tsp} {
     set order($r) [shared_slots $r $units_p $units_n]
 }
 # Y of each side runs beside the other side's bit-3 unit net along the whole
-# tsn row, 8 fF each. With bit 3 off that is Y to Y and does not count. With
-# it on, it takes off the replica about what the own terms that grow with the
-# code add at the top codes, where the balance sits on fast dies.
+# tsn row, 8 fF each, for which the N tracks are drawn on to the row's left
+# end (`reach`). With bit 3 off that is Y to Y and counts little. With it on,
+# it takes off the replica about what the own terms that grow with the code
+# add at the top codes, where the balance sits on fast dies.
 set order(tsn) [concat [shared_slots tsn [lrange $units_p 1 3] [lrange $units_n 1 3]] \
     VSS pb_yp pbn_u3 VSS pbp_u3 pb_yn VSS pb_xn pb_xp]
 set reach(pbn_u3,tsn) 0.0
