@@ -361,18 +361,26 @@ drawn block.
 
 Pilot bridge in the drawn block
 -------------------------------
-On the extracted integrator 1 the bridge balances at code 2 at ss_cold, where
-the RC product wants code 0, so bridge_balance reads 5.98 % against its 2 %
-(pilot_bridge, tt 1.19 %, ff_hot 0.51 %; schematic 0.79 % at ss_cold). The
-replica's 1 pF bank sees about 430 fF of wiring on each Y node, with up to
-123 fF across the halves (Y_P to Y_N) and tens of fF from the replica units of
-one side to the other side's nets. Shielding every P net from its N net (all
-cross-couplings under about 3 fF) moved the balance the other way, to 2 to 3
-codes below the RC product: 9.59 % at tt. That layout was not kept. The cause
-is not shown yet; the likely one is the Y and J wiring to ground, which changes
-the charge that the replica shares onto J. Keeping each side's replica units
-and tracks within one block, or sizing R_p for the drawn load, are the next
-steps. The row stays on the pending list with the drawn figures.
+On the extracted integrator 1 the bridge first balanced at code 2 at ss_cold,
+where the RC product wants code 0, so bridge_balance read 5.98 % against its
+2 % (pilot_bridge on the drawn block; tt 1.19 %, ff_hot 0.51 %; schematic
+0.79 % at ss_cold). The Y plate is switched between VCM and J, so it takes
+charge through every capacitance it sees. Coupling to its own side's X and
+on-units adds to the replica like extra units, coupling to the other half's
+subtracts, and the load to ground hardly matters: with every capacitor on the
+bridge's nets deleted in a copy, tt balanced at the schematic's code. Both
+replica blocks held units of both halves, so each Y coupled about 100 fF to
+each kind, which cancelled at tt only by chance. Shielding every P net from
+its N net then left the own-side part alone and moved the balance 3 codes low
+(9.59 % at tt). The kept layout puts one replica in each block, with VSS
+shields between any two nets of one replica. The own-side coupling that
+remains grows from 14 fF at code 0 to 24 fF at code 15, which read one code
+low at ff_hot (4.04 %), so each Y runs beside the other half's bit-3 unit net
+(8 fF per side), which subtracts only when bit 3 is on. The drawn bridge then
+gives 1.19, 0.79 and 1.77 % at tt, ss_cold and ff_hot, as the schematic does,
+but at ss_cold it balances 0.005 code short of rounding to code 1 (2.6 %).
+Taking the remaining Y-to-unit coupling out of the switch rows and the array
+would widen that margin.
 
 OTA1's CMFB in the drawn block
 ------------------------------

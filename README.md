@@ -50,7 +50,7 @@ listed with their reasons in signoff/pending.
 | ones_density_tt, ones_density (≤ 2 %FS) | 0.04 to 0.11 | 0.00 at 0 FS; ±0.5 FS no figure | 0.00 to 0.30 | 0.00 to 0.29 | 0.05 to 0.59; one sample no figure |
 | power (≤ 200 µW) | 136.7 to 136.8 | — | — | — | — |
 | ota1_phase_margin (≥ 55°) | 71.2 | 61.1 | 82.8 | 81.7 | — |
-| ota1_phase_margin, extracted integrator 1 | 69.4 | 64.1 | — | 73.4 | — |
+| ota1_phase_margin, extracted integrator 1 | 69.4 | 64.8 | — | 72.7 | — |
 | ota2_phase_margin (≥ 55°) | 88.0 | 95.7 | 90.8 | 80.5 | — |
 | cmfb1_startup (≤ 20 µs) | 6.2 | 7.7 | 6.9 | 7.6 | — |
 | cmfb2_startup (≤ 20 µs) | 7.4 | 11.4 | 9.5 | 24.2 | — |
@@ -79,7 +79,7 @@ block budgets of the plan:
 | bridge balance at 27 C (≤ 2 %) | 1.19 | 0.51 | 0.79 | 0.51 |
 
 Integrator 1 is drawn by layout/integrator1.tcl from the kit's generators
-(layout/README.md) on 0.64 mm². It has zero DRC errors and an LVS match,
+(layout/README.md) on 0.63 mm². It has zero DRC errors and an LVS match,
 and its planted fault (a C1 unit strapped to the wrong bit) fails LVS.
 `make pex` takes Magic's extraction of it and merges parallel transistors and
 series resistor segments (layout/reduce_pex.py), so that a whole-modulator run
