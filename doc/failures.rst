@@ -396,4 +396,6 @@ order with VSS shields, equal far ends and the gate via moved 1.9 um from the
 drain's bring every such coupling under 1 fF. cmfb1_startup on the drawn block
 is then 8.9 us at tt (scratch runs of the startup bench), but 24.45 us at
 ss_cold and 24.70 us at ff_hot, where the mean offset is gone (2.5 and -3.1 mV)
-and the ripple of about 8 mV still touches the window late in the run.
+and the ripple of about 8 mV still touches the window late in the run. On the
+final layout, after the bridge's rewiring, the figures are 9.1, 24.5 and
+24.9 us.

@@ -88,9 +88,9 @@ on the drawn block costs about what one on the schematic does (304 against
 machine and load). signoff/integrator1.toml runs OTA1's loop on that netlist
 at tt, ss_cold and ff_hot. The configuration of the locked rows still
 simulates the schematic, because the drawn block misses some of them at the
-corners: in scratch runs of the start-up bench on it, cmfb1_startup is 8.9 µs
-at tt but 24.45 µs at ss_cold and 24.70 µs at ff_hot (signoff/pending and the
-design failure log).
+corners: in scratch runs of the start-up bench on it, cmfb1_startup is 9.1 µs
+at tt but 24.5 µs at ss_cold and 24.9 µs at ff_hot, and cmfb2_startup 7.6,
+over 25 and 12.2 µs (signoff/pending and the design failure log).
 
 ![Integrator 1](doc/integrator1_layout.png)
 
