@@ -90,7 +90,10 @@ at tt, ss_cold and ff_hot. The configuration of the locked rows still
 simulates the schematic, because the drawn block misses some of them at the
 corners: in scratch runs of the start-up bench on it, cmfb1_startup is 9.1 µs
 at tt but 24.5 µs at ss_cold and 24.9 µs at ff_hot, and cmfb2_startup 7.6,
-over 25 and 12.2 µs (signoff/pending and the design failure log).
+over 25 and 12.2 µs (signoff/pending and the design failure log). The pilot
+bridge on the drawn block balances as on the schematic (bridge_balance 1.19,
+0.79 and 1.77 % at tt, ss_cold and ff_hot, scratch runs), with little margin
+at ss_cold.
 
 ![Integrator 1](doc/integrator1_layout.png)
 
