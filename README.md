@@ -120,9 +120,9 @@ failed is listed in signoff/pending, which `make check` prints first.
 
 One modulator_dc run at tt takes 4.4 CPU-minutes (`make modulator` on a
 clean clone, 2026-12-21, +0.5 FS); it is the longest bench. The whole CI run
-took 26.1 minutes on 8 cores and 160.7 CPU-minutes (.ci/run on a clean clone
-of commit e8d2b76, 2026-12-21, with another job on up to two of the cores):
-inside the 30-minute aim and the 200 CPU-minutes. The three configurations
+took 24.5 minutes on 8 cores and 160.6 CPU-minutes (.ci/run on a clean clone
+of commit 0c087bd, 2026-12-21, with scratch runs on one or two of the cores
+for part of it): inside the 30-minute aim and the 200 CPU-minutes. The three configurations
 run side by side, the locked rows' on every core and the other two on one and
 two. A 2-core machine would need about 81 minutes, inside CI's limit of 120.
 
