@@ -120,11 +120,14 @@ failed is listed in signoff/pending, which `make check` prints first.
 
 One modulator_dc run at tt takes 4.4 CPU-minutes (`make modulator` on a
 clean clone, 2026-12-21, +0.5 FS); it is the longest bench. The whole CI run
-took 24.5 minutes on 8 cores and 160.6 CPU-minutes (.ci/run on a clean clone
-of commit 0c087bd, 2026-12-21, with scratch runs on one or two of the cores
-for part of it): inside the 30-minute aim and the 200 CPU-minutes. The three configurations
+took 21.4 minutes on 8 cores and 141.3 CPU-minutes (.ci/run on a clean clone
+of commit 486ba0f, 2026-12-21, with nothing else running): inside the
+30-minute aim and the 200 CPU-minutes. The same run of commit 0c087bd, with
+scratch runs on one or two of the cores for part of it, took 24.5 minutes and
+160.6 CPU-minutes. The three configurations
 run side by side, the locked rows' on every core and the other two on one and
-two. A 2-core machine would need about 81 minutes, inside CI's limit of 120.
+two. A 2-core machine would need about 71 to 81 minutes, inside CI's limit of
+120.
 
 The block benches build their loads and bias from the blocks' own
 subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
