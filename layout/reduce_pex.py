@@ -4,7 +4,8 @@ Parallel transistors become one device with m, and every chain of rppd
 segments joined only by metal becomes one rppd of the same resistance, named
 after the nets at its ends (XR_ap_VINP), so benches can find it. The
 capacitance on a chain's inner nodes is shared between its two ends in
-proportion to where the node sits along the chain, so no capacitance is lost.
+proportion to where the node sits along the chain; the share that would land
+between an end and itself is dropped (about 2 fF of integrator 1's 10.9 pF).
 Weak couplings become capacitance to ground.
 
     python3 layout/reduce_pex.py build/extracted/integrator1.spice build/pex/integrator1.spice
