@@ -289,10 +289,7 @@ proc place_rows {} {
         set tracks {}
         if {[info exists order($r)]} { set tracks $order($r) }
         foreach n $net_order {
-            if {[slots $tracks $n] ne {}} continue
-            foreach t $nets($n) {
-                if {$rowof([lindex $t 0]) eq $r} { lappend tracks $n; break }
-            }
+            if {[slots $tracks $n] eq {} && [in_row $n $r]} { lappend tracks $n }
         }
         set chan($r,tracks) $tracks
         set chan($r,y) [expr {$top + 1.5}]
@@ -324,8 +321,7 @@ proc place_rows {} {
 # The P and N tracks of a pair run to the same far end, so both halves carry
 # the same wiring capacitance.
 set order(clp) {VSS - AP AN - VSS - LPP TOPP - VSS - TOPN LPN - VSS}
-set order(dacn) {VSS LPP TOPP VSS TOPN LPN VSS}
-set order(dacp) {VSS LPP TOPP VSS TOPN LPN VSS}
+foreach r {dacn dacp} { set order($r) {VSS LPP TOPP VSS TOPN LPN VSS} }
 set order(res) {VSS AN S1N LPP LPN S1P AP VSS}
 array set partner {AP AN AN AP LPP LPN LPN LPP TOPP TOPN TOPN TOPP}
 
@@ -342,9 +338,9 @@ set trunks {VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS}
 # the OTA outputs, next in net order, off the top one. The N plates sit higher
 # in the channels and so have longer risers, which is made up by placing the P
 # trunks outside the N ones.
-set order(osw) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
-set order(opm) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
-set order(occ) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
+foreach r {osw opm occ} {
+    set order($r) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
+}
 array set partner {ota_csp_top ota_csn_top ota_csn_top ota_csp_top ota_csp_bot ota_csn_bot ota_csn_bot ota_csp_bot}
 lappend trunks ota_csn_top ota_csn_bot VSS ota_csp_bot ota_csp_top VSS
 
