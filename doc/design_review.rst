@@ -163,7 +163,9 @@ so.
      - A noiseless R_eq = T_s/C_s from each LP node to VCM; kT/C_s kept;
        the parts printed.
      - noise (input_noise at ss_hot, with OTA1, R_in, R, Rg, Rz and kT/C_s
-       printed).
+       printed). On the drawn block's reduced extraction the same bench gave
+       45.5 µVrms at ss_hot (scratch run of 2026-12-21, first layout), so the
+       margin to 60 µVrms holds; the row itself still runs on the schematic.
    * - F5
      - Both OTAs could hold a low common-mode state, and the operating
        point of the whole modulator failed at ss_cold and in mismatch.
