@@ -50,7 +50,7 @@ check: test signoff
 # non-zero while model_agreement has no figure (pending), so the run counts as
 # working when its own figures are in the table that it leaves.
 MODULATOR_OUT := $(BUILD)/signoff/lucimo.sim.modulator_dc
-modulator: rtl setup
+modulator: rtl setup layout pex
 	signoff sim signoff/lucimo.toml modulator_dc --corner tt --at xin=0.5 --samples 0 || true
 	grep -q '^ones_density_tt,' $(MODULATOR_OUT)/spec/values.csv
 	grep -q '^power,' $(MODULATOR_OUT)/spec/values.csv

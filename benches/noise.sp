@@ -36,7 +36,8 @@ VPIL PILOT 0 0
 VTEN TEN 0 0
 .include benches/trim_code.sp
 
-* Rename the sense node here when OTA1's CMFB changes.
+* Rename the sense node here when OTA1's CMFB changes. signoff gives it the
+* extraction's name (xota_vcm_sense).
 XTIE V1P V1N XI1.XOTA.VCM_SENSE cm_tie
 
 * Without the modulator loop the integrator has no DC feedback. An ideal
@@ -94,13 +95,15 @@ let ktc_uvrms = sqrt(ktc_v2)*1e6
 let circuit_uvrms = sqrt(circuit_v2)*1e6
 
 * parts, from the per-device totals of the noise summary
-* The kit's OSDI devices end their total's name in a space, hence the quotes.
-let rin_v2 = "inoise_total_n.xi1.xr0p.xr.nr1 "^2 + "inoise_total_n.xi1.xr0n.xr.nr1 "^2
-let rin_v2 = rin_v2 + "inoise_total_n.xi1.xr1p.xr.nr1 "^2 + "inoise_total_n.xi1.xr1n.xr.nr1 "^2
-let r_v2 = "inoise_total_n.xi1.xrp.xr.nr1 "^2 + "inoise_total_n.xi1.xrn.xr.nr1 "^2
-let rg_v2 = "inoise_total_n.xi1.xrgp.xa.xr.nr1 "^2 + "inoise_total_n.xi1.xrgp.xb.xr.nr1 "^2 + "inoise_total_n.xi1.xrgp.xs.nr1 "^2
-let rg_v2 = rg_v2 + "inoise_total_n.xi1.xrgn.xa.xr.nr1 "^2 + "inoise_total_n.xi1.xrgn.xb.xr.nr1 "^2 + "inoise_total_n.xi1.xrgn.xs.nr1 "^2
-let rz_v2 = "inoise_total_n.xi1.xrzp.xr.nr1 "^2 + "inoise_total_n.xi1.xrzn.xr.nr1 "^2
+* Integrator 1 is the drawn block's reduced extraction, in which each resistor
+* is one rppd named after the nets at its ends. The kit's OSDI devices end their
+* total's name in a space, hence the quotes.
+let rin_v2 = "inoise_total_n.xi1.xr_ap_vinp.nr1 "^2 + "inoise_total_n.xi1.xr_an_vinn.nr1 "^2
+let rin_v2 = rin_v2 + "inoise_total_n.xi1.xr_ap_s1p.nr1 "^2 + "inoise_total_n.xi1.xr_an_s1n.nr1 "^2
+let r_v2 = "inoise_total_n.xi1.xr_lpp_s1n.nr1 "^2 + "inoise_total_n.xi1.xr_lpn_s1p.nr1 "^2
+let rg_v2 = "inoise_total_n.xi1.xr_s1n_xrgp_mid.nr1 "^2 + "inoise_total_n.xi1.xr_v2p_xrgp_mid.nr1 "^2 + "inoise_total_n.xi1.xr_vcm_xrgp_mid.nr1 "^2
+let rg_v2 = rg_v2 + "inoise_total_n.xi1.xr_s1p_xrgn_mid.nr1 "^2 + "inoise_total_n.xi1.xr_v2n_xrgn_mid.nr1 "^2 + "inoise_total_n.xi1.xr_vcm_xrgn_mid.nr1 "^2
+let rz_v2 = "inoise_total_n.xi1.xr_v1p_xp.nr1 "^2 + "inoise_total_n.xi1.xr_v1n_xn.nr1 "^2
 
 * OTA1 is what the named resistors leave, so its device names may change freely.
 * The trim, DAC and bridge switches and the bench's mirror are in it too, under

@@ -353,11 +353,12 @@ reference like C_s. Runs on the drawn block with the replica that sets the DC
 line carrying the drawn 75 fF gave 0.27 and 0.64 %FS at tt (+0.5 and -0.5 FS,
 scratch runs of modulator_dc), against 1.01 and 1.33 with 10 fF. The rest is
 not explained yet. Shorter top-plate routes (the DAC switch rows next to the
-C_s pair) would reduce the wiring itself. The schematic keeps its 10 fF while
-the locked rows are judged on it: with 75 fF the schematic runs at tt still
-converted (0.05 to 0.16 %FS), but any change to the deck moves which runs stop
-on the time step, so the estimate changes when the locked rows move to the
-drawn block.
+C_s pair) would reduce the wiring itself. Since the locked rows are judged on
+the drawn block, the schematic's estimate is the drawn one (80 fF on each top
+plate, 110 fF on each LP line), so the replica that sets the DC line samples
+the reference as the drawn DAC does. modulator_dc at +0.5 FS then gives 0.25
+%FS at tt and 0.60 %FS at ff_hot, against 1.05 and 1.50 with the 10 fF
+estimate (signoff sim on the drawn block, 2026-12-21).
 
 Pilot bridge in the drawn block
 -------------------------------
