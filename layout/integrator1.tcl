@@ -334,15 +334,30 @@ set trunks {VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS}
 # plates as a common-mode error, and it reads unequal charge on the P and N
 # plates the same way. Each plate therefore sits beside only its own
 # capacitor's other plate and VSS shields, in its three channels and among the
-# trunks. The shields are at the bottom of each channel, and a blank slot keeps
-# the OTA outputs, next in net order, off the top one. The N plates sit higher
-# in the channels and so have longer risers, which is made up by placing the P
-# trunks outside the N ones.
-foreach r {osw opm occ} {
-    set order($r) {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS -}
-}
+# trunks. The shields are at the bottom of each channel. The N plates sit
+# higher in the channels and so have longer risers, which is made up by
+# placing the P trunks outside the N ones.
+set plates {VSS ota_csp_top ota_csp_bot VSS ota_csn_bot ota_csn_top VSS}
 array set partner {ota_csp_top ota_csn_top ota_csn_top ota_csp_top ota_csp_bot ota_csn_bot ota_csn_bot ota_csp_bot}
 lappend trunks ota_csn_top ota_csn_bot VSS ota_csp_bot ota_csp_top VSS
+
+# OTA channels and trunks
+
+# The bias lines, vcm_sense and cmfb act on both halves, so any coupling from
+# one output (or from gp, ccp or sinkp) to them turns the differential signal
+# into a common-mode error. Each P net sits beside its N partner between VSS
+# shields, and vcm_sense has shields of its own.
+foreach r {oina oinb} { set order($r) {S1P S1N VSS ota_gp ota_gn VSS ota_tail} }
+set order(onm) {ota_sinkp ota_sinkn VSS O1P O1N VSS ota_gp ota_gn VSS ota_ccp ota_ccn VSS
+    ota_vcm_sense VSS IBIAS ota_pbias ota_tail ota_ncasc ota_su ota_etail ota_eda ota_edb ota_ea ota_cmfb VDD}
+set order(osw) [concat $plates {O1P O1N VSS ota_vcm_sense VSS}]
+set order(opm) [concat $plates {O1P O1N VSS ota_gp ota_gn VSS ota_vcm_sense VSS
+    ota_pbias ota_tail ota_ncasc ota_su ota_ea ota_cmfb VDD}]
+set order(occ) [concat $plates {O1P O1N VSS ota_ccp ota_ccn VSS ota_vcm_sense VSS}]
+array set partner {O1P O1N O1N O1P ota_gp ota_gn ota_gn ota_gp ota_ccp ota_ccn ota_ccn ota_ccp
+    ota_sinkp ota_sinkn ota_sinkn ota_sinkp}
+lappend trunks O1N O1P VSS ota_gn ota_gp VSS ota_ccn ota_ccp VSS ota_vcm_sense VSS \
+    ota_pbias ota_tail ota_ncasc ota_su ota_ea ota_cmfb
 
 proc draw_net {name} {
     global nets pin rowof chan row_order trunks ports order partner right_trunk units_n replica_rows reach
