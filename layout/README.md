@@ -10,7 +10,7 @@ is never committed. `make pex` takes Magic's extraction of the block
 `reduce_pex.py`, which merges parallel transistors into one device with m,
 merges each chain of rppd segments into one rppd of the same resistance named
 after its end nets, and sends couplings under 1 fF to ground. That netlist has
-137 MOS, 24 rppd and about 800 capacitors against Magic's 298, 262 and 3809,
+137 MOS, 24 rppd and about 800 capacitors against Magic's 298, 262 and 3707,
 and a whole-modulator run on it costs about what one on the schematic does.
 `signoff run signoff/integrator1.toml` checks DRC and LVS, checks that the
 reduced netlist still matches the schematic, and runs OTA1's loop bench on
@@ -84,9 +84,9 @@ in their channels, the output common mode of the running modulator settled
 16 mV above VCM. Each plate therefore sits beside only its own capacitor's
 other plate and VSS shields, in the osw, opm and occ channels and among the
 trunks (`order` and `trunks` again). The shields run along the bottom of
-each channel, and a blank slot keeps O1P, the next net up, off the top
-shield. The P and N tracks reach the same far end, and the P trunks sit
-outside the N ones to make up for the N tracks' longer risers.
+each channel, and OTA1's outputs follow directly above the top one. The P
+and N tracks reach the same far end, and the P trunks sit outside the N ones
+to make up for the N tracks' longer risers.
 
 The remaining coupling to the clocks is mostly between each switch's gate
 riser and its drain riser, which run side by side up to the channel. The
@@ -95,7 +95,7 @@ CMFB switches therefore have their gate via stack 1.9 um from the drain's
 
 | Channel or trunks | Order, from the row up or from the block outwards |
 |---|---|
-| osw, opm, occ | VSS csp_top csp_bot VSS csn_bot csn_top VSS - |
+| osw, opm, occ | VSS csp_top csp_bot VSS csn_bot csn_top VSS, then OTA1's nets |
 | trunks, after the DAC's | csn_top csn_bot VSS csp_bot csp_top VSS |
 
 In Magic's raw extraction (`build/extracted/integrator1.spice`) each plate
@@ -105,13 +105,81 @@ must differ by less than 3 fF.
 
 | Plate | Total | To PHI1, PHI1B, PHI2, PHI2B | Largest to an OTA net | To the other half's top, bottom plate |
 |---|---|---|---|---|
-| csp_top | 76.1 fF | 0.44, 0.57, 0.36, 0.53 fF | 0.23 fF (cmfb) | 0.25, 0.24 fF |
-| csp_bot | 75.1 fF | 0.51, 0.68, 0.47, 0.69 fF | 0.16 fF (cmfb) | 0.31, 0.26 fF |
-| csn_top | 76.3 fF | 0.60, 0.73, 0.51, 0.69 fF | 0.23 fF (cmfb) | 0.25, 0.31 fF |
-| csn_bot | 75.1 fF | 0.59, 0.76, 0.55, 0.76 fF | 0.87 fF (cmfb) | 0.24, 0.26 fF |
+| csp_top | 76.7 fF | 0.44, 0.57, 0.36, 0.53 fF | 0.23 fF (cmfb) | 0.25, 0.24 fF |
+| csp_bot | 75.7 fF | 0.51, 0.68, 0.47, 0.69 fF | 0.16 fF (cmfb) | 0.31, 0.26 fF |
+| csn_top | 76.9 fF | 0.60, 0.73, 0.51, 0.69 fF | 0.23 fF (cmfb) | 0.25, 0.31 fF |
+| csn_bot | 75.7 fF | 0.59, 0.76, 0.55, 0.76 fF | 0.87 fF (cmfb) | 0.24, 0.26 fF |
 
 The largest term, csn_bot to cmfb, is between the tabs of XCSN and XCI,
 which sit 2 um apart in the occ row.
+
+## OTA1 wiring
+
+OTA1's bias lines (IBIAS, pbias, ncasc, tail), the CMFB's sense node
+vcm_sense and the error amplifier's output cmfb each act on both halves at
+once. Capacitance from one of them to one output, or to a node that follows
+one output (gp, gn, ccp, ccn), moves that line with the differential signal,
+and the CMFB then reads or drives a common-mode error that follows the
+signal. With the OTA channels and trunks in net order, O1N sat beside IBIAS
+and pbias and ccn beside vcm_sense, with nothing like it on the P side. The
+output common mode of the running modulator then carried a ripple of about
+8 mV late in the run, and cmfb1_startup was 24.5 us at ss_cold and 24.9 us at
+ff_hot.
+
+These channels and trunks now have a fixed order too. Each P net sits
+beside its N partner between two VSS shields, so both halves see the same
+neighbours and the only coupling between them is their own, which is purely
+differential. vcm_sense has a shield on either side. The bias lines and the
+error amplifier's nets follow, with cmfb between ea and VDD, which it reaches
+anyway through XMEQ and XCI. The P and N tracks run to the same far end
+(`partner`), as in the DAC and CMFB channels.
+
+| Channel or trunks | Order, from the row up or from the block outwards |
+|---|---|
+| oina, oinb | S1P S1N VSS gp gn VSS tail |
+| onm | sinkp sinkn VSS O1P O1N VSS gp gn VSS ccp ccn VSS vcm_sense VSS IBIAS pbias tail ncasc su etail eda edb ea cmfb VDD |
+| osw | CMFB plates, O1P O1N VSS vcm_sense VSS |
+| opm | CMFB plates, O1P O1N VSS gp gn VSS vcm_sense VSS pbias tail ncasc su ea cmfb VDD |
+| occ | CMFB plates, O1P O1N VSS ccp ccn VSS vcm_sense VSS |
+| trunks, after the CMFB's | O1N O1P VSS gn gp VSS ccn ccp VSS vcm_sense VSS pbias tail ncasc su ea cmfb |
+
+The couplings that changed, read from `build/pex/integrator1.spice` (below
+1 fF it holds none):
+
+| Pair | Net order, P / N | Now, P / N |
+|---|---|---|
+| O1P, O1N to pbias | 0 / 16.2 fF | 0 / 0 fF |
+| O1P, O1N to IBIAS | 0 / 11.0 fF | 0 / 0 fF |
+| O1P, O1N to vcm_sense | 2.2 / 7.1 fF | 2.3 / 2.2 fF |
+| ccp, ccn to vcm_sense | 0 / 20.6 fF | 0 / 0 fF |
+| gp, gn to ncasc | 26.9 / 0 fF | 0 / 0 fF |
+| gp, gn to tail | 12.6 / 2.0 fF | 2.0 / 2.1 fF |
+| S1P, S1N to tail | 3.3 / 7.6 fF | 3.2 / 3.2 fF |
+| gp to ccn, gn to ccp | 0 / 16.6 fF | 0 / 0 fF |
+| O1P to ccn, O1N to ccp | 0 / 5.8 fF | 0 / 0 fF |
+| O1P, O1N to VSS | 79.9 / 58.7 fF | 102.5 / 100.7 fF |
+| vcm_sense to cmfb | 43.9 fF | 0 fF |
+
+The start-up bench (benches/startup.sp) on the drawn block, with the reduced
+netlist in place of integrator 1's schematic:
+
+| Corner | cm1_settle_us, net order | cm1_settle_us, now | cm2_settle_us, net order | cm2_settle_us, now |
+|---|---|---|---|---|
+| tt | 9.1 us | 6.6 us | 7.6 us | 7.4 us |
+| ss_cold | 24.5 us | 12.5 us | not settled by 25 us | 24.9 us |
+| ss_hot | | 9.4 us | | 10.6 us |
+| ff_hot | 24.9 us | 9.0 us | 12.2 us | 11.0 us |
+
+cmfb2_startup still misses at ss_cold, and integrator 1's couplings do not
+set it. With every capacitor of the reduced netlist replaced by the mean of
+itself and its mirror image, so that the halves are exactly equal, it was
+24.2 us, and the schematic misses it too (24.4 us) with 1 mV at the input
+(xin = 0.002). At xin = 0 the schematic settles into a short idle pattern
+with 0.24 V peak to peak between OTA2's outputs. The drawn block, like the
+schematic with that small input, keeps moving through longer patterns of up
+to 0.5 V, and OTA2's output common mode follows the larger swing by up to
+28 mV. OTA1's common mode follows its own swing less, by up to 10 mV at
+ss_cold.
 
 ## Bridge wiring
 
@@ -250,16 +318,16 @@ extracted netlist replaces.
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | match |
-| Area | 631 818 um2 |
+| Area | 644 927 um2 |
 
 OTA1's loop bench (benches/ota1_loop.sp) on the extracted block, against the
 schematic:
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
 |---|---|---|---|---|
-| tt | 69.4 deg | 71.2 deg | 3.92 MHz | 6.30 MHz |
-| ss_cold | 64.8 deg | 61.1 deg | 4.90 MHz | 7.99 MHz |
-| ff_hot | 72.7 deg | 81.7 deg | 2.85 MHz | 4.16 MHz |
+| tt | 69.3 deg | 71.2 deg | 3.87 MHz | 6.30 MHz |
+| ss_cold | 64.9 deg | 61.1 deg | 4.82 MHz | 7.99 MHz |
+| ff_hot | 72.5 deg | 81.7 deg | 2.82 MHz | 4.16 MHz |
 
 The crossover falls by about a third because the wiring adds to the summing
 nodes. The bridge replica's shields and trunks add about 40 fF of that to S1P
@@ -272,13 +340,13 @@ capacitor on it, and a pair reads as, for example:
 
 | Net | Extracted, P / N | Estimate |
 |---|---|---|
-| S1P, S1N | 414 / 423 fF, of which 104 fF between them | 30 fF |
-| XP, XN | 178 / 199 fF | 20 fF |
+| S1P, S1N | 415 / 424 fF, of which 104 fF between them | 30 fF |
+| XP, XN | 188 / 208 fF | 20 fF |
 | AP, AN | 167 / 165 fF | 40 fF |
 | LPP, LPN | 166 / 167 fF | 40 + 10 fF |
 | TOPP, TOPN | 80 / 80 fF | 10 fF |
-| O1P, O1N | 156 / 175 fF | 10 fF |
-| gp, gn | 131 / 131 fF, of which 43 fF between them | 5 fF |
+| O1P, O1N | 180 / 179 fF, of which 49 fF between them | 10 fF |
+| gp, gn | 130 / 130 fF, of which 41 fF between them | 5 fF |
 
 Between the DAC nets:
 
@@ -295,5 +363,6 @@ Most of the wiring capacitance is the Metal3 tracks and Metal4 trunks that
 run beside each other, or beside a shield, at 1.2 um. Outside the DAC nets
 the P and N sides still differ, because their trunks are at different
 distances from the rows and their tracks reach different lengths.
-The CMFB's shields and trunks add 8 to 10 fF to O1P, O1N, gp and gn, whose
-tracks in the OTA channels sit higher and whose trunks lie further out.
+OTA1's outputs no longer differ, at about 180 fF each with their shields.
+OTA1's trunks sit inside those of XP and XN, whose tracks are therefore about
+20 um longer in each of their rows.
