@@ -143,8 +143,12 @@ anyway through XMEQ and XCI. The P and N tracks run to the same far end
 | occ | CMFB plates, O1P O1N VSS ccp ccn VSS vcm_sense VSS |
 | trunks, after the CMFB's | O1N O1P VSS gn gp VSS ccn ccp VSS vcm_sense VSS pbias tail ncasc su ea cmfb |
 
-The couplings that changed, read from `build/pex/integrator1.spice` (below
-1 fF it holds none):
+`pair_balance.py` lists every coupling in which the halves differ, largest
+first, here from the reduced netlist (which holds no coupling below 1 fF):
+
+    python3 layout/pair_balance.py build/pex/integrator1.spice 1.0
+
+The couplings that changed:
 
 | Pair | Net order, P / N | Now, P / N |
 |---|---|---|
@@ -160,6 +164,11 @@ The couplings that changed, read from `build/pex/integrator1.spice` (below
 | O1P, O1N to VSS | 79.9 / 58.7 fF | 102.5 / 100.7 fF |
 | vcm_sense to cmfb | 43.9 fF | 0 fF |
 
+Outside OTA1 the largest differences left are in the C1 array and its switch
+rows and in the pilot bridge. At code 6, XN reaches S1P through the units
+of either bank by 59 fF and XP reaches S1N by 44 fF (raw extraction), which
+is 0.2 % of C1 between the halves.
+
 The start-up bench (benches/startup.sp) on the drawn block, with the reduced
 netlist in place of integrator 1's schematic:
 
@@ -167,19 +176,20 @@ netlist in place of integrator 1's schematic:
 |---|---|---|---|---|
 | tt | 9.1 us | 6.6 us | 7.6 us | 7.4 us |
 | ss_cold | 24.5 us | 12.5 us | not settled by 25 us | 24.9 us |
-| ss_hot | | 9.4 us | | 10.6 us |
+| ss_hot | not run | 9.4 us | not run | 10.6 us |
 | ff_hot | 24.9 us | 9.0 us | 12.2 us | 11.0 us |
 
 cmfb2_startup still misses at ss_cold, and integrator 1's couplings do not
 set it. With every capacitor of the reduced netlist replaced by the mean of
 itself and its mirror image, so that the halves are exactly equal, it was
-24.2 us, and the schematic misses it too (24.4 us) with 1 mV at the input
-(xin = 0.002). At xin = 0 the schematic settles into a short idle pattern
-with 0.24 V peak to peak between OTA2's outputs. The drawn block, like the
-schematic with that small input, keeps moving through longer patterns of up
-to 0.5 V, and OTA2's output common mode follows the larger swing by up to
-28 mV. OTA1's common mode follows its own swing less, by up to 10 mV at
-ss_cold.
+23.5 us. The schematic misses it too with 1 mV at the input: 24.4 us at
+xin = 0.002 and not settled by 25 us at xin = -0.002. At xin = 0 the
+schematic settles into a short idle pattern with 0.24 V peak to peak between
+OTA2's outputs. The drawn block, like the schematic with that small input,
+keeps moving through longer patterns of up to 0.5 V, and OTA2's output
+common mode follows the larger swing by 20 to 30 mV. OTA1's output common
+mode follows its own swing too, and at ss_cold it still comes within 0.6 mV
+of the window late in the run.
 
 ## Bridge wiring
 
