@@ -30,19 +30,21 @@ def mirror(net):
     return MIRROR.get(net, net)
 
 
-def read_couplings(path):
+def read_couplings_text(text):
     couplings = defaultdict(float)
-    with open(path) as netlist:
-        for line in netlist:
-            fields = line.split()
-            if line.startswith("C") and len(fields) >= 4 and fields[1] != fields[2]:
-                couplings[frozenset(fields[1:3])] += float(fields[3]) * 1e15
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("C") and len(fields) >= 4 and fields[1] != fields[2]:
+            couplings[frozenset(fields[1:3])] += float(fields[3]) * 1e15
     return couplings
 
 
-def main():
-    couplings = read_couplings(sys.argv[1])
-    threshold = float(sys.argv[2]) if len(sys.argv) > 2 else 1.0
+def read_couplings(path):
+    with open(path) as netlist:
+        return read_couplings_text(netlist.read())
+
+
+def differences(couplings, threshold):
     rows = {}
     for pair, value in couplings.items():
         image = frozenset(mirror(net) for net in pair)
@@ -52,7 +54,13 @@ def main():
         other = couplings.get(image, 0.0)
         if key not in rows and abs(value - other) >= threshold:
             rows[key] = (abs(value - other), sorted(pair), value, sorted(image), other)
-    for diff, pair, value, image, other in sorted(rows.values(), reverse=True):
+    return sorted(rows.values(), reverse=True)
+
+
+def main():
+    couplings = read_couplings(sys.argv[1])
+    threshold = float(sys.argv[2]) if len(sys.argv) > 2 else 1.0
+    for diff, pair, value, image, other in differences(couplings, threshold):
         print(f"{diff:6.1f} fF  {' to '.join(pair):36s} {value:6.1f}   "
               f"{' to '.join(image):36s} {other:6.1f}")
 
