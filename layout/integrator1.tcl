@@ -39,8 +39,8 @@ proc finish_cell {cell} {
 # are tied by a Metal1 bar below the device, odd strips (b) by a Metal2 bar
 # below that, and the gates by a Metal1 bar along the contact row. Each of the
 # three ends in a via stack to Metal4, the gate's reach um right of the last
-# strip.
-proc mos_cell {cell type w l nf {reach 1.3}} {
+# strip and the even strips' spread um further left than usual.
+proc mos_cell {cell type w l nf {reach 1.3} {spread 0.0}} {
     global pin
     load $cell
     box 0 0 0 0
@@ -81,14 +81,14 @@ proc mos_cell {cell type w l nf {reach 1.3}} {
             rect m2 [expr {$x - 0.15}] [expr {$yb - 0.15}] [expr {$x + 0.15}] [expr {$ym - 0.2}]
         }
     }
-    rect m1 [expr {$x0 - 0.8}] [expr {$ya - 0.15}] [expr {$x0 + 2 * ($nf / 2) * $pitch + 0.13}] [expr {$ya + 0.15}]
+    rect m1 [expr {$x0 - 0.8 - $spread}] [expr {$ya - 0.15}] [expr {$x0 + 2 * ($nf / 2) * $pitch + 0.13}] [expr {$ya + 0.15}]
     rect m2 [expr {$x0 + $pitch - 0.15}] [expr {$yb - 0.15}] [expr {$xl + 0.8}] [expr {$yb + 0.15}]
     rect m1 [expr {$x0 + $pitch / 2.0 - 0.1}] [expr {$yg - 0.08}] [expr {$xl + $reach + 0.15}] [expr {$yg + 0.08}]
 
-    stack 1 4 [expr {$x0 - 0.6}] $ya
+    stack 1 4 [expr {$x0 - 0.6 - $spread}] $ya
     stack 2 4 [expr {$xl + 0.6}] $yb
     stack 1 4 [expr {$xl + $reach}] $yg
-    set pin($cell,a) [list [expr {$x0 - 0.6}] $ya]
+    set pin($cell,a) [list [expr {$x0 - 0.6 - $spread}] $ya]
     set pin($cell,b) [list [expr {$xl + 0.6}] $yb]
     set pin($cell,g) [list [expr {$xl + $reach}] $yg]
     finish_cell $cell
@@ -249,7 +249,7 @@ proc slots {tracks name} {
 }
 
 proc place_rows {} {
-    global row_order rows pin rowof net_order nets chan order
+    global row_order rows pin rowof net_order nets chan order at
     set y 0.0
     foreach r $row_order {
         set kind $rows($r,kind)
@@ -259,6 +259,7 @@ proc place_rows {} {
         foreach item $rows($r,insts) {
             lassign $item inst cell
             lassign $pin($cell,bbox) cx1 cy1 cx2 cy2
+            if {[info exists at($inst)]} { set x [expr {max($x, $at($inst))}] }
             place $inst $cell $x $y0
             set x [expr {$x + ($cx2 - $cx1) + $rows($r,gap)}]
             set top [expr {max($top, $y0 + $cy2 - $cy1)}]
@@ -689,6 +690,11 @@ foreach k {0 1 2 3} {
     mos_cell dev_rtn$k sg13_lv_nmos $wn 0.4 1
     mos_cell dev_rtp$k sg13_lv_pmos [expr {2 * $wn}] 0.4 1
 }
+# The off switches join a unit net to Y. Their unit via stack sits 2 um further
+# out, because the two risers run side by side up to the channel and would
+# couple Y to the unit, which adds to the replica whenever the unit is on.
+mos_cell dev_roffn sg13_lv_nmos 0.3 0.4 1 1.3 2.0
+mos_cell dev_roffp sg13_lv_pmos 0.3 0.4 1 1.3 2.0
 
 extend_row res \
     rap dev_rpa rbp dev_rpb rpp dev_rpp rjp dev_r100k \
@@ -733,19 +739,25 @@ for {set r 0} {$r < 7} {incr r} {
     extend_row c1r$r {*}$reversed
 }
 
+# Each replica's switches sit at the row end nearest its own trunks (the N
+# ones under the N block, `at`), so that its unit nets stay short.
+prepend_row tsn \
+    rpo3 dev_roffn rpo2 dev_roffn rpo1 dev_roffn rpo0 dev_roffn \
+    rpn3 dev_rtn3 rpn2 dev_rtn2 rpn1 dev_rtn1 rpn0 dev_rtn0
 extend_row tsn \
     ipn dev_invn mdp dev_bsw1 s1p dev_bsw2 s2p dev_bsw1 s3p dev_bsw2 s4p dev_bsw1 enp dev_bsw1 \
     enn dev_bsw1 s4n dev_bsw1 s3n dev_bsw2 s2n dev_bsw1 s1n dev_bsw2 mdn dev_bsw1 \
-    rpn0 dev_rtn0 rpn1 dev_rtn1 rpn2 dev_rtn2 rpn3 dev_rtn3 \
-    rpo0 dev_toffn rpo1 dev_toffn rpo2 dev_toffn rpo3 dev_toffn \
-    rno0 dev_toffn rno1 dev_toffn rno2 dev_toffn rno3 dev_toffn \
-    rnn0 dev_rtn0 rnn1 dev_rtn1 rnn2 dev_rtn2 rnn3 dev_rtn3
+    rnn0 dev_rtn0 rnn1 dev_rtn1 rnn2 dev_rtn2 rnn3 dev_rtn3 \
+    rno0 dev_roffn rno1 dev_roffn rno2 dev_roffn rno3 dev_roffn
+prepend_row tsp \
+    rpq3 dev_roffp rpq2 dev_roffp rpq1 dev_roffp rpq0 dev_roffp \
+    rpp3 dev_rtp3 rpp2 dev_rtp2 rpp1 dev_rtp1 rpp0 dev_rtp0
 extend_row tsp \
     ipp dev_invp \
-    rpp0 dev_rtp0 rpp1 dev_rtp1 rpp2 dev_rtp2 rpp3 dev_rtp3 \
-    rpq0 dev_toffp rpq1 dev_toffp rpq2 dev_toffp rpq3 dev_toffp \
-    rnq0 dev_toffp rnq1 dev_toffp rnq2 dev_toffp rnq3 dev_toffp \
-    rnp0 dev_rtp0 rnp1 dev_rtp1 rnp2 dev_rtp2 rnp3 dev_rtp3
+    rnp0 dev_rtp0 rnp1 dev_rtp1 rnp2 dev_rtp2 rnp3 dev_rtp3 \
+    rnq0 dev_roffp rnq1 dev_roffp rnq2 dev_roffp rnq3 dev_roffp
+set at(rnn0) 200.0
+set at(rnp0) 200.0
 
 net PBP {enp b}
 net PBN {enn b}
@@ -800,13 +812,14 @@ foreach inst $rep_dummies {
 
 # Y, the replica plate that is sampled onto J, counts any capacitance to X or
 # to a unit net in the other state as part of the replica, and any
-# capacitance to the other half's X as a part taken off. Ground and the code
-# lines hardly matter. Each replica's nets therefore stay on its own side, and
-# a VSS shield runs between any two nets of one replica. The P replica's
-# trunks are the innermost on the left, and the N replica's mirror them on
-# the right edge of the array. In a channel, a P net and its N partner share
-# one slot where their tracks do not overlap. In the tsn row Y and X of both
-# sides reach the bridge's switches, so there they take slots of their own.
+# capacitance to the other half's X as a part taken off. Ground counts about
+# 25 times less, but a unit that is off hangs on Y, so long unit tracks beside
+# shields make the replica count less at low codes and shrink the bridge's
+# span. Each replica's nets therefore stay on its own side and short, and a
+# VSS shield runs between any two nets of one replica. The P replica's trunks
+# are the innermost on the left, and the N replica's mirror them on the right
+# edge of the array. In a channel, a P net and its N partner share one slot
+# where their tracks do not overlap.
 set replica_p {pb_yp VSS pbp_u0 VSS pbp_u1 VSS pbp_u2 VSS pbp_u3 VSS pb_xp}
 set replica_n {pb_yn VSS pbn_u0 VSS pbn_u1 VSS pbn_u2 VSS pbn_u3 VSS pb_xn}
 set replica_rows {c1fix c1r0 c1r1 c1r2 c1r3 c1r4 c1r5 c1r6 tsn tsp}
@@ -834,18 +847,22 @@ proc shared_slots {r p_nets n_nets} {
 
 set units_p {pb_yp pbp_u0 pbp_u1 pbp_u2 pbp_u3 pb_xp}
 set units_n {pb_yn pbn_u0 pbn_u1 pbn_u2 pbn_u3 pb_xn}
-foreach r {c1fix c1r1 c1r2 c1r3 c1r4 c1r5 tsp} {
+foreach r {c1fix c1r1 c1r2 c1r3 c1r4 c1r5} {
     set order($r) [shared_slots $r $units_p $units_n]
 }
-# Y of each side runs beside the other side's bit-3 unit net along the whole
-# tsn row, 8 fF each, for which the N tracks are drawn on to the row's left
-# end (`reach`). With bit 3 off that is Y to Y and counts little. With it on,
-# it takes off the replica about what the own terms that grow with the code
-# add at the top codes, where the balance sits on fast dies.
+# Two couplings are drawn on purpose. Each MIM unit couples its top plate to
+# its own bottom plate by 0.59 fF outside the device, so every unit counts 2 %
+# large and the span shrinks. Each Y therefore runs beside the other half's
+# bit-3 unit net along the tsn row (11 fF), which takes that back at the top
+# codes. Each Y also runs beside its own X in the tsp row (6 fF in all), which
+# centres the balance.
+set order(tsp) [concat pb_xp|pb_xn [shared_slots tsp [lrange $units_p 0 4] [lrange $units_n 0 4]]]
+foreach n {pb_xp pb_yp} { set reach($n,tsp) 75.0 }
+foreach n {pb_xn pb_yn} { set reach($n,tsp) 170.0 }
 set order(tsn) [concat [shared_slots tsn [lrange $units_p 1 3] [lrange $units_n 1 3]] \
-    VSS pb_yp pbn_u3 VSS pbp_u3 pb_yn VSS pb_xn pb_xp]
-set reach(pbn_u3,tsn) 0.0
-set reach(pb_yn,tsn) 0.0
+    VSS pbn_u3 pb_yp VSS pb_yn pbp_u3 VSS pb_xp|pb_xn]
+foreach n {pb_yp pbp_u3} { set reach($n,tsn) 240.0 }
+foreach n {pb_yn pbn_u3} { set reach($n,tsn) 0.0 }
 
 # draw
 
