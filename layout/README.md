@@ -200,14 +200,30 @@ charge through every capacitance it sees. Capacitance from Y to X, or between
 two unit nets of which one is on and the other off, adds to the replica just
 as a unit does. Capacitance from Y to the other half's X, or to its units
 that are on, takes the same amount off, because the halves are driven in
-antiphase. Capacitance from Y to ground, to a code line or to the other
-half's Y moves the balance far less. With no cross terms, Y at 186 fF and at
-430 fF (the shielded layout of the first attempt) balanced at the same code,
-about 3 codes below the schematic, because both carried about 100 fF of own
-Y to X coupling at code 3.
+antiphase.
 
-Each replica net therefore stays on its own side and away from its replica's
-other nets:
+Capacitance from Y to ground counts too, about 20 times less per femtofarad. J
+carries a sawtooth at the clock rate, and Y leaves J at the end of phi2, when
+J does not sit at its mean, so any capacitance on Y's side takes part of the
+replica's charge back. A unit that is off is tied to Y through its off switch,
+so the wiring of the unit nets counts with Y at low codes and drops out as the
+units are switched on. With long unit tracks between VSS shields (about 400 fF
+on the unit nets of each replica) this made the replica count less at code 0
+than at code 15, and the drawn bridge tracked the process over 13.2 codes from
+ss_cold to ff_hot, where the schematic spans 14.0 and R_in*C1*f_s 14.5.
+Halving only the units' capacitance to VSS in a copy of the reduced netlist
+moved the balance at ss_cold from 0.50 to 0.22 and at ff_hot from 13.71 to
+13.68.
+
+The one-sided couplings among the bridge's drive, J and K nets (jn to kp, dn to jp
+and dp to pan, about 47 fF each) are not the cause. None of these nets is
+switched, so a coupling between two of them carries no charge over a period.
+Deleting every capacitor on D, J, K and the dividers in a copy moved ss_cold
+from 0.50 to 0.63, the other way, which we take to be the smaller capacitance
+on J.
+
+Each replica net therefore stays on its own side, short, and away from its
+replica's other nets:
 
 * The P replica fills the left 3 by 5 block and the N replica the right one,
   with every bit centred on its own block.
@@ -215,17 +231,31 @@ other nets:
   between each two, and the N replica's mirror them on the right edge of the
   array (`right_trunk`). VSS has shield trunks there too, which join its
   tracks in the replica rows only.
-* In the c1fix, array and tsp channels the P and N tracks do not overlap, so a
-  P net and its N partner share one slot (written a|b in `order`), with VSS
+* Each replica's switches sit at the end of the tsn and tsp rows nearest its
+  own trunks, the P ones at the left end and the N ones under the N block
+  (`at`). A unit track in those rows is about 50 um long, where a P unit
+  track ran 170 to 190 um across the row before.
+* The replica's off switches (`dev_roffn`, `dev_roffp`) have their unit via
+  stack 2 um further out than usual (`spread` in `mos_cell`), because its
+  riser ran beside Y's riser up to the channel. This took about 1 fF of Y to
+  unit coupling off each bit.
+* In the replica channels the P and N tracks of a net do not overlap, so a P
+  net and its N partner share one slot (written a|b in `order`), with VSS
   between slots. The replicas' fixed parts sit at the ends of the c1fix row
-  for this.
-* In the tsn channel, Y and X of both halves reach the bridge's switches near
-  the middle of the row, so they take slots of their own.
-* In the tsn channel, too, each Y runs beside the other half's bit-3 unit net
-  along the whole row, 8 fF per side. This is deliberate. With bit 3 off it
-  is Y to Y and counts little (0.06 code at ss_cold), and with bit 3 on it
-  takes off the replica about what the own terms that grow with the code add
-  at the top codes, where the balance sits on fast dies.
+  for this. Y and the bit-3 unit nets take slots of their own in tsn, for the
+  coupling below.
+
+Two couplings are drawn on purpose, and their lengths are set with `reach`:
+
+* Each MIM unit couples its top plate to its own bottom plate by 0.59 fF
+  outside the device (Magic's extraction of a lone unit), so every unit
+  counts 2 % large and the span shrinks. Moving the top plate's tab 4 um
+  further out changes this by only 0.05 fF. Each Y therefore runs beside the
+  other half's bit-3 unit net along the whole tsn row (11 fF per side), which
+  takes that back at the top codes. With bit 3 off this is Y to Y.
+* Each Y runs beside its own X in the tsp row for about 80 um (6.3 fF per
+  side with what was there before). This centres the balance between the
+  corners.
 
 | Channel or trunks | Order, from the row up or from the block outwards |
 |---|---|
@@ -233,8 +263,8 @@ other nets:
 | trunks, right | YN VSS U0N VSS U1N VSS U2N VSS U3N VSS XN |
 | c1fix | YP\|YN VSS XP\|XN |
 | c1r1 to c1r5 | the row's Y and unit nets in the trunks' order, one P\|N pair per slot, VSS between slots |
-| tsp | YP\|YN VSS U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS U3P\|U3N VSS XP\|XN |
-| tsn | U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS YP U3N VSS U3P YN VSS XN XP |
+| tsp | XP\|XN YP\|YN VSS U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS U3P\|U3N |
+| tsn | U0P\|U0N VSS U1P\|U1N VSS U2P\|U2N VSS U3N YP VSS YN U3P VSS XP\|XN |
 
 Here U0P stands for the P replica's bit-0 unit net (xpb_xrepp_u0), and the
 other bridge nets drop their xpb_ prefix. The terms that count are read from
@@ -243,43 +273,48 @@ given code, Y with the units that are off and X with those that are on:
 
 | Code | Y group to own X group, P / N | Y group to other half's X group, P / N |
 |---|---|---|
-| 0 | 14.2 / 13.9 fF | 0.4 / 0.5 fF |
-| 3 | 17.5 / 17.7 fF | 0.3 / 0.6 fF |
-| 6 | 20.0 / 20.1 fF | 0.2 / 0.6 fF |
-| 12 | 23.9 / 23.7 fF | 8.2 / 8.3 fF |
-| 15 | 24.5 / 24.4 fF | 8.1 / 8.4 fF |
+| 0 | 16.7 / 16.3 fF | 0.5 / 0.5 fF |
+| 3 | 19.0 / 18.8 fF | 0.5 / 0.5 fF |
+| 6 | 21.6 / 21.3 fF | 0.5 / 0.5 fF |
+| 12 | 25.1 / 25.1 fF | 11.0 / 10.9 fF |
+| 15 | 24.4 / 24.1 fF | 11.0 / 10.9 fF |
 
-The Y groups couple by 16.5 fF below code 8 and by 0.3 fF above. Y carries
-191 / 191 fF in all, X 131 / 113 fF and J 155 / 162 fF. With every
-capacitance on the bridge's nets taken out of the reduced netlist, the
-balance at tt was 5.99, so the own term that is left costs about a sixth of
-a code there.
+The Y groups couple by 21.6 fF below code 8 and by 0.2 fF above. Y carries
+192 / 186 fF in all, X 122 / 101 fF and J 161 / 168 fF. The unit nets carry
+61, 72, 87 and 133 fF (P) and 60, 72, 87 and 128 fF (N) from bit 0 to bit 3,
+where they carried 82, 97, 114 and 136 fF and 69, 81, 96 and 136 fF.
 
 The pilot bridge bench (benches/pilot_bridge.sp) on the drawn block:
 
-| Corner | Balance, drawn | Code, drawn | bridge_balance, drawn | R_in*C1*f_s exact at code | bridge_balance, schematic |
-|---|---|---|---|---|---|
-| tt | 5.89 | 6 | 1.19 % | 6.42 | 1.19 % |
-| ss_cold | 0.495 | 0 | 0.79 % | 0.23 | 0.79 % |
-| ff_hot | 13.71 | 14 | 1.77 % | 14.78 | 1.77 % |
-
-The margins are thin. At ss_cold the balance (0.495) sits just below the
-point where it rounds to code 1 (2.6 %), and at ff_hot 0.21 code above the
-point where it rounds to code 13 (4.0 %). The own term is smallest at code 0,
-where it is X to the units that are off, and largest at the top codes, where
-it is Y to the units that are on, so no constant term fits both corners, as
-the 8 fF cross term in the table below shows. Taking Y to unit coupling out
-of the switch rows and the array would widen both margins. Layouts tried on
-the way:
-
-| Layout | Own term at code 3, P / N | Cross term at code 3, P / N | Y, P / N | Balance at tt | at ss_cold | at ff_hot |
+| Corner | Balance, drawn | Code, drawn | bridge_balance, drawn | R_in*C1*f_s exact at code | Balance, schematic | bridge_balance, schematic |
 |---|---|---|---|---|---|---|
-| both sides in both blocks, no shields | 60 / 96 fF | 105 / 44 fF | 434 / 437 fF | code 6 | code 2 | |
-| one side per block, adjacent trunks | 103 / 93 fF | 0.3 / 0.2 fF | 186 / 188 fF | 2.87 | below 0 | |
-| as above, tracks alternating P and N | 34 / 30 fF | 0.3 / 0.2 fF | 171 / 194 fF | 5.15 | 0.18 | |
-| shields, Y beside the other X in tsn | 17 / 18 fF | 8.3 / 8.2 fF | 194 / 194 fF | 6.14 | 0.71 | |
-| shields | 17 / 18 fF | 0.3 / 0.2 fF | 193 / 179 fF | 5.83 | 0.43 | 13.41 |
-| shields, Y beside the other bit 3 in tsn (kept) | 18 / 18 fF | 0.3 / 0.6 fF | 191 / 191 fF | 5.89 | 0.495 | 13.71 |
+| tt | 5.82 | 6 | 1.19 % | 6.42 | 6.14 | 1.19 % |
+| ss_cold | 0.343 | 0 | 0.79 % | 0.23 | 0.24 | 0.79 % |
+| ff_hot | 13.79 | 14 | 1.77 % | 14.78 | 14.20 | 1.77 % |
+
+The drawn bridge now spans 13.4 codes from ss_cold to ff_hot. The balance
+sits 0.16 code below the point where ss_cold would round to code 1 (2.6 %),
+0.29 code above the point where ff_hot would round to code 13 (4.0 %) and
+0.32 code above the point where tt would round to code 5. Layouts tried on the
+way:
+
+| Layout | Own term at code 3, P / N | Cross term at code 3, P / N | Cross term at code 12, P / N | Y, P / N | Units, P / N | Balance at tt | at ss_cold | at ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| both sides in both blocks, no shields | 60 / 96 fF | 105 / 44 fF | | 434 / 437 fF | | code 6 | code 2 | |
+| one side per block, adjacent trunks | 103 / 93 fF | 0.3 / 0.2 fF | | 186 / 188 fF | | 2.87 | below 0 | |
+| as above, tracks alternating P and N | 34 / 30 fF | 0.3 / 0.2 fF | | 171 / 194 fF | | 5.15 | 0.18 | |
+| shields, Y beside the other X in tsn | 17 / 18 fF | 8.3 / 8.2 fF | | 194 / 194 fF | | 6.14 | 0.71 | |
+| shields | 17 / 18 fF | 0.3 / 0.2 fF | | 193 / 179 fF | | 5.83 | 0.43 | 13.41 |
+| shields, Y beside the other bit 3 in tsn, switches mid-row | 17.5 / 17.7 fF | 0.3 / 0.6 fF | 8.2 / 8.3 fF | 191 / 191 fF | 429 / 382 fF | 5.89 | 0.502 | 13.71 |
+| switches at the trunks, off switches spread, no drawn coupling | 15.2 / 14.8 fF | 0 / 0 fF | 0 / 0 fF | 164 / 146 fF | 327 / 323 fF | 5.83 | 0.313 | 13.49 |
+| as above, Y beside the other bit 3 in tsn | 15.6 / 15.1 fF | 0.5 / 0.5 fF | 11.0 / 10.9 fF | 185 / 179 fF | 351 / 345 fF | 5.93 | 0.437 | 13.92 |
+| as above, no VSS trunks between the unit nets | 21.5 / 21.0 fF | 0.5 / 0.5 fF | 11.0 / 10.9 fF | 185 / 179 fF | 307 / 300 fF | | | |
+| as above with those trunks, Y beside its own X in tsp (kept) | 19.0 / 18.8 fF | 0.5 / 0.5 fF | 11.0 / 10.9 fF | 192 / 186 fF | 353 / 347 fF | 5.82 | 0.343 | 13.79 |
+
+The layout without VSS trunks between the unit nets was not simulated. It
+coupled neighbouring unit nets by 5 to 7 fF, which adds to the replica at
+code 6, where bits 0 and 3 are off and bits 1 and 2 are on, and would have
+put tt below 5.5.
 
 ## Matching
 
