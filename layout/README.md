@@ -215,12 +215,12 @@ Halving only the units' capacitance to VSS in a copy of the reduced netlist
 moved the balance at ss_cold from 0.50 to 0.22 and at ff_hot from 13.71 to
 13.68.
 
-The one-sided couplings among the bridge's drive, J and K nets (jn to kp, dn to jp
-and dp to pan, about 47 fF each) are not the cause. None of these nets is
-switched, so a coupling between two of them carries no charge over a period.
-Deleting every capacitor on D, J, K and the dividers in a copy moved ss_cold
-from 0.50 to 0.63, the other way, which we take to be the smaller capacitance
-on J.
+The one-sided couplings among the bridge's drive, J and K nets (jn to kp, dn
+to jp and dp to pan, about 47 fF each) are not the cause. None of these nets
+is switched, so a coupling between two of them carries no charge over a
+period. Deleting every capacitor on D, J, K and the dividers in a copy moved
+ss_cold from 0.50 to 0.63, the other way, which we take to be the smaller
+capacitance on J.
 
 Each replica net therefore stays on its own side, short, and away from its
 replica's other nets:
