@@ -163,9 +163,9 @@ so.
      - A noiseless R_eq = T_s/C_s from each LP node to VCM; kT/C_s kept;
        the parts printed.
      - noise (input_noise at ss_hot, with OTA1, R_in, R, Rg, Rz and kT/C_s
-       printed). On the drawn block's reduced extraction the same bench gave
-       45.5 µVrms at ss_hot (scratch run of 2026-12-21, first layout), so the
-       margin to 60 µVrms holds; the row itself still runs on the schematic.
+       printed), on the drawn block's reduced extraction since the locked rows
+       moved to it: 45.5 µVrms at ss_hot (README, CI run), so the margin to
+       60 µVrms holds after extraction.
    * - F5
      - Both OTAs could hold a low common-mode state, and the operating
        point of the whole modulator failed at ss_cold and in mismatch.
@@ -193,8 +193,8 @@ so.
      - ota1_loop, ota2_loop, noise and pilot_bridge instantiate the real
        integrators, and the block benches take their loads and bias from the
        blocks' subcircuits; the planted fault ota1_cc_tenth still fails
-       ota1_phase_margin. In integrator 1's configuration ota1_loop runs on
-       the drawn block.
+       ota1_phase_margin, now as a slip in both the schematic and the layout
+       script. ota1_loop, noise and pilot_bridge run on the drawn block.
    * - F8
      - On a fresh clone make check stopped without pytest, and make
        modulator ended in an error after a working run.

@@ -286,6 +286,18 @@ run, also lets the ss_cold copy finish: the stops depend on the exact sequence
 of steps. Each remedy so far has moved the stops to other runs; the cause is
 not found, and the rows stay on the pending list.
 
+With the locked rows on the drawn integrator 1, all 22 modulator_dc runs
+finished on its first extraction, and two stopped on the next one (ss_cold at
++0.5 FS at 23.10 us, ss_hot at zero input at 5.30 us). In copies of those two
+runs, itl4 = 100, gmin = 1e-10, abstol = 1e-10 and convabsstep = 10 each
+stopped at the same instant. A 0.45 to 0.55 VDD band on the logic's input
+bridge or a 20 ps input delay let ss_hot finish, but ss_cold then stopped at
+23.10 us and 35.70 us. vntol = 10 uV let ss_hot finish and moved ss_cold's
+stop to 32.70 us, and trap let ss_hot finish. So the stop does not yield to
+more iterations, to gmin or to a looser current tolerance, and moves only with
+changes that shift the run's trajectory or its event times. None of these
+options is kept.
+
 OTA1 output devices in the layout
 ---------------------------------
 The first layout drew M6P and M6N at w = 32 um against 34 um (LVS). The
@@ -397,6 +409,53 @@ order with VSS shields, equal far ends and the gate via moved 1.9 um from the
 drain's bring every such coupling under 1 fF. cmfb1_startup on the drawn block
 is then 8.9 us at tt (scratch runs of the startup bench), but 24.45 us at
 ss_cold and 24.70 us at ff_hot, where the mean offset is gone (2.5 and -3.1 mV)
-and the ripple of about 8 mV still touches the window late in the run. On the
-final layout, after the bridge's rewiring, the figures are 9.1, 24.5 and
-24.9 us.
+and the ripple of about 8 mV still touches the window late in the run. After
+the bridge's rewiring the figures were 9.1, 24.5 and 24.9 us (next
+entry).
+
+OTA1's common mode in the drawn block
+-------------------------------------
+With the plates shielded, cmfb1_startup on the drawn block was still 24.5 us
+at ss_cold and 24.9 us at ff_hot. OTA1's channels and trunks followed the net
+order, so O1N ran beside IBIAS (11 fF) and pbias (16 fF), ccn beside
+vcm_sense (21 fF) and gp beside ncasc (27 fF), with nothing matching on the
+other half, and the bias lines and the sense node moved with the
+differential signal. Each P net now runs beside its N partner between VSS
+shields in every OTA1 channel and trunk, vcm_sense has a shield on each side,
+and cmfb is kept off ncasc. layout/pair_balance.py lists the couplings in
+which the halves still differ. The startup bench on the drawn block then gives
+6.6, 12.5, 9.4 and 9.0 us at tt, ss_cold, ss_hot and ff_hot (signoff sim of
+2026-12-21). A further reorder of OTA1's row, with the error amplifier and the
+steering device at its left end, stopped on the time step at ss_cold and was
+not kept.
+
+OTA2's common mode at ss_cold
+-----------------------------
+On the drawn block cmfb2_startup is 24.9 us at ss_cold, where the schematic
+gave 11.4 us. The drawn block is not the cause: a copy of its netlist with
+every coupling averaged with its mirror image, so that both halves are exactly
+equal, still gave 23.5 us. At ss_cold with zero input the schematic happens to
+settle into a short idle pattern (0.24 V peak to peak at OTA2's outputs),
+while the drawn block keeps moving through longer patterns of up to 0.5 V, and
+so does the schematic with 1 mV at its input (24.4 us, and not settled with
+-1 mV). OTA2's output common mode follows the larger swing by 20 to 30 mV.
+This is the weakness of the earlier entries on OTA2's common mode, at another
+corner, and it stays on the pending list: the fix belongs in OTA2, whose common
+mode must follow its differential swing less.
+
+Bridge span in the drawn block
+------------------------------
+After OTA1's channels were reordered, the drawn bridge balanced at code 0.502
+at ss_cold, so bridge_balance read 2.60 % (pilot_bridge on the extracted
+block). It spanned 13.2 codes from ss_cold to ff_hot, where the schematic
+spans 14.0. The replica's unit nets carried about 400 fF of wiring per
+replica, mostly to their VSS shields. An off unit hangs on Y, and Y samples J
+when J is off its mean, so this capacitance made the replica count less at low
+codes. In a copy of the reduced netlist, halving only the units' capacitance
+to VSS moved ss_cold to 0.22 while ff_hot stayed at 13.68. Each replica's
+switches now sit beside its own trunks, and the off switches' unit via stack
+is 2 um further out. Each MIM unit still couples its top plate to its bottom
+plate by 0.59 fF outside the device, so every unit counts about 2 % large. To
+offset it, each Y runs beside the other half's bit-3 unit net (11 fF) and
+beside its own X (6.3 fF). The bridge then balances at 5.82, 0.343 and 13.79
+(1.19, 0.79 and 1.77 % at tt, ss_cold and ff_hot, signoff sim of 2026-12-21).
