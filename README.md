@@ -37,34 +37,52 @@ III. One 4-bit code trims both integrators' RC products.
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and
-estimated wire loads) unless the row says extracted, and all come from the CI
-run of 2026-12-21 on a clean clone (`signoff run` of signoff/lucimo.toml,
-signoff/crossings.toml and signoff/integrator1.toml). Ranges span the three
-DC inputs, or the five mismatch samples at +0.5 and -0.5 FS. Rows that are
-not met, and the rows of the model and the logic that are not built yet, are
-listed with their reasons in signoff/pending.
+The configuration of the locked rows simulates integrator 1 as the reduced
+extraction of its drawn block and every other block as its schematic
+(transistors with junction areas and estimated wire loads). Every figure
+below comes from the CI run of {CIRUN} on a clean clone (`signoff run` of
+signoff/lucimo.toml, signoff/crossings.toml and signoff/integrator1.toml).
+Ranges span the three DC inputs, or the five mismatch samples at +0.5 and
+-0.5 FS. Rows that are not met, and the rows of the model and the logic that
+are not built yet, are listed with their reasons in signoff/pending.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | mismatch, tt |
+|---|---|---|---|---|---|
+| ones_density_tt, ones_density (≤ 2 %FS) | 0.04 to 0.18 | 0.00 to 0.29; +0.5 FS no figure | 0.00 to 0.34 | 0.17 to 0.60 | 0.01 to 0.41 |
+| power (≤ 200 µW) | 140.2 | — | — | — | — |
+| ota1_phase_margin (≥ 55°) | 69.4 | 65.3 | 77.5 | 72.3 | — |
+| ota2_phase_margin (≥ 55°) | 88.0 | 95.7 | 90.8 | 80.5 | — |
+| cmfb1_startup (≤ 20 µs) | no figure | 11.7 | 9.4 | 9.0 | — |
+| cmfb2_startup (≤ 20 µs) | no figure | over 25 | 10.6 | 11.0 | — |
+| input_noise (≤ 60 µVrms), an estimate | — | — | 45.5 | — | — |
+| integrator_rc (≤ 4 %), schematic bank | 1.22 | 1.81 | 1.28 | 2.61 | — |
+| bridge_balance, our own (≤ 2 %), at 27 C | 1.19 | 0.79 | — | 1.77 | — |
+| trim_mode_swing, our own (≤ 250 mV) | 141 | — | — | — | — |
+
+The DC error is judged against the charge-balance line of the corner's R and
+C_s, and the distance from the specification's 1/(R·C_s·f_s) line is printed
+beside it (design review, R7).
+
+Before the locked rows moved to the drawn block, the same rows with integrator
+1 on its schematic gave the following (CI run of 2026-12-21, commit 486ba0f).
+There, the ss_cold runs at ±0.5 FS and one mismatch sample stopped on the time
+step (design failure log).
+
+| Row (limit), integrator 1 on its schematic | tt | ss_cold | ss_hot | ff_hot | mismatch, tt |
 |---|---|---|---|---|---|
 | ones_density_tt, ones_density (≤ 2 %FS) | 0.04 to 0.11 | 0.00 at 0 FS; ±0.5 FS no figure | 0.00 to 0.30 | 0.00 to 0.29 | 0.05 to 0.59; one sample no figure |
 | power (≤ 200 µW) | 136.7 to 136.8 | — | — | — | — |
 | ota1_phase_margin (≥ 55°) | 71.2 | 61.1 | 82.8 | 81.7 | — |
-| ota1_phase_margin, extracted integrator 1 | 69.4 | 64.8 | — | 72.7 | — |
-| ota2_phase_margin (≥ 55°) | 88.0 | 95.7 | 90.8 | 80.5 | — |
 | cmfb1_startup (≤ 20 µs) | 6.2 | 7.7 | 6.9 | 7.6 | — |
 | cmfb2_startup (≤ 20 µs) | 7.4 | 11.4 | 9.5 | 24.2 | — |
 | input_noise (≤ 60 µVrms), an estimate | — | — | 45.4 | — | — |
-| integrator_rc (≤ 4 %) | 1.22 | 1.81 | 1.28 | 2.61 | — |
 | bridge_balance, our own (≤ 2 %), at 27 C | 1.19 | 0.79 | — | 1.77 | — |
 | trim_mode_swing, our own (≤ 250 mV) | 132 | — | — | — | — |
 
-The DC error is judged against the charge-balance line of the corner's R and
-C_s, and the distance from the specification's 1/(R·C_s·f_s) line is printed
-beside it (design review, R7): 0.05 to 0.12 %FS at tt, 5.5 to 6.1 %FS at ss_hot and 4.3 %FS at ff_hot, at ±0.5 FS.
+OTA2's phase margin and integrator_rc do not depend on integrator 1's netlist.
 
-The crossings of the specification's ranges (signoff/crossings.toml) hold the
-block budgets of the plan:
+The crossings of the specification's ranges (signoff/crossings.toml, every
+block on its schematic) hold the block budgets of the plan:
 
 | Crossing row (limit) | ff, 1.08 V, 125 C | ss, -40 C, bcs | ff, 125 C, wcs | ss, 1.32 V, 125 C, bcs |
 |---|---|---|---|---|
@@ -79,21 +97,17 @@ block budgets of the plan:
 | bridge balance at 27 C (≤ 2 %) | 1.19 | 0.51 | 0.79 | 0.51 |
 
 Integrator 1 is drawn by layout/integrator1.tcl from the kit's generators
-(layout/README.md) on 0.63 mm². It has zero DRC errors and an LVS match,
-and its planted fault (a C1 unit strapped to the wrong bit) fails LVS.
-`make pex` takes Magic's extraction of it and merges parallel transistors and
-series resistor segments (layout/reduce_pex.py), so that a whole-modulator run
-on the drawn block costs about what one on the schematic does (304 against
-287 CPU-seconds for modulator_dc at tt, scratch runs of 2026-12-21 on the same
-machine and load). signoff/integrator1.toml runs OTA1's loop on that netlist
-at tt, ss_cold and ff_hot. The configuration of the locked rows still
-simulates the schematic, because the drawn block misses some of them at the
-corners: in scratch runs of the start-up bench on it, cmfb1_startup is 9.1 µs
-at tt but 24.5 µs at ss_cold and 24.9 µs at ff_hot, and cmfb2_startup 7.6,
-over 25 and 12.2 µs (signoff/pending and the design failure log). The pilot
-bridge on the drawn block balances as on the schematic (bridge_balance 1.19,
-0.79 and 1.77 % at tt, ss_cold and ff_hot, scratch runs), with little margin
-at ss_cold.
+(layout/README.md) on 0.64 mm² (643 440 µm²). It has zero DRC errors and an
+LVS match, and its planted fault (a C1 unit strapped to the wrong bit) fails
+LVS. `make pex` takes Magic's extraction of it and merges parallel transistors
+and series resistor segments (layout/reduce_pex.py), so that a whole-modulator
+run on the drawn block costs about what one on the schematic does (304 against
+287 CPU-seconds for modulator_dc at tt, scratch runs of 2026-12-21 on an
+earlier layout, same machine and load). The configuration of the locked rows
+simulates that netlist, and signoff/integrator1.toml checks the layout and runs
+OTA1's loop on it at tt, ss_cold and ff_hot (69.4, 65.3 and 72.3°). The
+schematic's wire loads on the DAC follow the drawn block (design failure log,
+DAC top plates in the drawn block).
 
 ![Integrator 1](doc/integrator1_layout.png)
 
