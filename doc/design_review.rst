@@ -53,8 +53,8 @@ so.
        feedback factor is 0.30.
      - ota1_loop prints the crossover and closed-loop bandwidth at every
        corner; on the schematic it crosses at 4.2 MHz at ff_hot, short of
-       the 4.5 MHz budget, and the extracted integrator 1 crosses at 2.85 to
-       4.90 MHz (signoff/integrator1.toml, tt, ss_cold, ff_hot). The loop
+       the 4.5 MHz budget, and the extracted integrator 1 crosses at 2.78 to
+       4.73 MHz (signoff/integrator1.toml, tt, ss_cold, ff_hot). The loop
        study's SQNR against OTA1 GBW (64.9 dB at 10 MHz, 69.9 dB at 15 MHz,
        ideal model).
    * - R5

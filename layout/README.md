@@ -359,20 +359,24 @@ extracted netlist replaces.
 
 ## Results
 
+The figures below come from `signoff run` of signoff/integrator1.toml on the
+extracted block (run of 2026-12-21 before the CI run that the project README
+names); the schematic's phase margins are from the CI run of commit 486ba0f.
+
 | Check | Result |
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | match |
-| Area | 644 927 um2 |
+| Area | 643 440 um2 |
 
 OTA1's loop bench (benches/ota1_loop.sp) on the extracted block, against the
 schematic:
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
 |---|---|---|---|---|
-| tt | 69.3 deg | 71.2 deg | 3.87 MHz | 6.30 MHz |
-| ss_cold | 64.9 deg | 61.1 deg | 4.82 MHz | 7.99 MHz |
-| ff_hot | 72.5 deg | 81.7 deg | 2.82 MHz | 4.16 MHz |
+| tt | 69.4 deg | 71.2 deg | 3.80 MHz | 6.30 MHz |
+| ss_cold | 65.3 deg | 61.1 deg | 4.73 MHz | 7.99 MHz |
+| ff_hot | 72.3 deg | 81.7 deg | 2.78 MHz | 4.16 MHz |
 
 The crossover falls by about a third because the wiring adds to the summing
 nodes. The bridge replica's shields and trunks add about 40 fF of that to S1P
