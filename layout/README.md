@@ -360,8 +360,8 @@ extracted netlist replaces.
 ## Results
 
 The figures below come from `signoff run` of signoff/integrator1.toml on the
-extracted block (run of 2026-12-21 before the CI run that the project README
-names); the schematic's phase margins are from the CI run of commit 486ba0f.
+extracted block (2026-12-21), and the schematic's phase margins from the CI
+run of commit 486ba0f.
 
 | Check | Result |
 |---|---|
