@@ -40,7 +40,7 @@ III. One 4-bit code trims both integrators' RC products.
 The configuration of the locked rows simulates integrator 1 as the reduced
 extraction of its drawn block and every other block as its schematic
 (transistors with junction areas and estimated wire loads). Every figure
-below comes from the CI run of {CIRUN} on a clean clone (`signoff run` of
+below comes from the CI run of commit 43346f9 (2026-12-21) on a clean clone (`signoff run` of
 signoff/lucimo.toml, signoff/crossings.toml and signoff/integrator1.toml).
 Ranges span the three DC inputs, or the five mismatch samples at +0.5 and
 -0.5 FS. Rows that are not met, and the rows of the model and the logic that
@@ -132,16 +132,16 @@ Both install the Python packages they need. Only a last line of `SIGNOFF PASS`
 from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which `make check` prints first.
 
-One modulator_dc run at tt takes 4.4 CPU-minutes (`make modulator` on a
-clean clone, 2026-12-21, +0.5 FS); it is the longest bench. The whole CI run
-took 21.4 minutes on 8 cores and 141.3 CPU-minutes (.ci/run on a clean clone
-of commit 486ba0f, 2026-12-21, with nothing else running): inside the
-30-minute aim and the 200 CPU-minutes. The same run of commit 0c087bd, with
-scratch runs on one or two of the cores for part of it, took 24.5 minutes and
-160.6 CPU-minutes. The three configurations
-run side by side, the locked rows' on every core and the other two on one and
-two. A 2-core machine would need about 71 to 81 minutes, inside CI's limit of
-120.
+One modulator_dc run at tt on the drawn integrator 1 takes 5.2 CPU-minutes
+(`make modulator` on a clean clone of commit 43346f9, 2026-12-21, +0.5 FS,
+layout and extraction included); it is the longest bench. signoff labels its
+rows "on the schematic" because the other blocks are schematics. The whole CI
+run took 25.9 minutes on 8 cores and 174.7 CPU-minutes (.ci/run on a clean
+clone of commit 43346f9 next to the shared lock, 2026-12-21, with nothing else
+running): inside the 30-minute aim and the 200 CPU-minutes. The three
+configurations run side by side, the locked rows' on every core and the other
+two on one and two. A 2-core machine would need about 90 minutes, inside CI's
+limit of 120.
 
 The block benches build their loads and bias from the blocks' own
 subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
