@@ -39,12 +39,13 @@ III. One 4-bit code trims both integrators' RC products.
 
 The configuration of the locked rows simulates integrator 1 as the reduced
 extraction of its drawn block and every other block as its schematic
-(transistors with junction areas and estimated wire loads). Every figure
-below comes from the CI run of commit 43346f9 (2026-12-21) on a clean clone (`signoff run` of
-signoff/lucimo.toml, signoff/crossings.toml and signoff/integrator1.toml).
-Ranges span the three DC inputs, or the five mismatch samples at +0.5 and
--0.5 FS. Rows that are not met, and the rows of the model and the logic that
-are not built yet, are listed with their reasons in signoff/pending.
+(transistors with junction areas and estimated wire loads). Every figure below
+comes from the CI run of commit 43346f9 (2026-12-21) on a clean clone
+(`signoff run` of signoff/lucimo.toml, signoff/crossings.toml and
+signoff/integrator1.toml). Ranges span the three DC inputs, or the five
+mismatch samples at +0.5 and -0.5 FS. Rows that are not met, and the rows of
+the model and the logic that are not built yet, are listed with their reasons
+in signoff/pending.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | mismatch, tt |
 |---|---|---|---|---|---|
