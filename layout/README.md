@@ -170,14 +170,20 @@ of either bank by 59 fF and XP reaches S1N by 44 fF (raw extraction), which
 is 0.2 % of C1 between the halves.
 
 The start-up bench (benches/startup.sp) on the drawn block, with the reduced
-netlist in place of integrator 1's schematic:
+netlist in place of integrator 1's schematic (signoff sim, 2026-12-21, before
+the bridge's rewiring):
 
-| Corner | cm1_settle_us, net order | cm1_settle_us, now | cm2_settle_us, net order | cm2_settle_us, now |
+| Corner | cm1_settle_us, net order | cm1_settle_us, OTA1 rewired | cm2_settle_us, net order | cm2_settle_us, OTA1 rewired |
 |---|---|---|---|---|
 | tt | 9.1 us | 6.6 us | 7.6 us | 7.4 us |
 | ss_cold | 24.5 us | 12.5 us | not settled by 25 us | 24.9 us |
 | ss_hot | not run | 9.4 us | not run | 10.6 us |
 | ff_hot | 24.9 us | 9.0 us | 12.2 us | 11.0 us |
+
+On the final layout, with the bridge rewired too, the CI run of commit
+43346f9 gives cm1_settle_us of 11.7, 9.4 and 9.0 us and cm2_settle_us of 25
+(not settled), 10.6 and 11.0 us at ss_cold, ss_hot and ff_hot. At tt that run
+stops on the time step at 19.60 us (signoff/pending).
 
 cmfb2_startup still misses at ss_cold, and integrator 1's couplings do not
 set it. With every capacitor of the reduced netlist replaced by the mean of
