@@ -148,8 +148,12 @@ The block benches build their loads and bias from the blocks' own
 subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
 integrator1.sp, R2 with C_A in integrator2.sp, the trim banks, the comparator
 and the core's PMOS bias mirror in lucimo_core.sp), so each geometry is written
-once. Only the capacitor replicas that measure the process corner are plain
-cap_cmim lines.
+once. The capacitor replicas that measure the process corner are plain
+cap_cmim lines, and the open-loop benches load the OTA outputs with their own
+cparasitic lines. ota_recover still rebuilds both integrators from those
+subcircuits and writes their schematic wire loads (30 to 70 fF) again, where
+it should instantiate integrator1 and integrator2; no row reads it, so CI does
+not run it.
 
 ## Tools
 
