@@ -139,7 +139,9 @@ layout and extraction included); it is the longest bench. signoff labels its
 rows "on the schematic" because the other blocks are schematics. The whole CI
 run took 25.9 minutes on 8 cores and 174.7 CPU-minutes (.ci/run on a clean
 clone of commit 43346f9 next to the shared lock, 2026-12-21, with nothing else
-running): inside the 30-minute aim and the 200 CPU-minutes. The three
+running): inside the 30-minute aim and the 200 CPU-minutes. A fresh clone of
+commit 9d05a29 with no shared lock beside it (so the lock check was N/A) gave
+the same figures in 24.6 minutes and 164.3 CPU-minutes. The three
 configurations run side by side, the locked rows' on every core and the other
 two on one and two. A 2-core machine would need about 90 minutes, inside CI's
 limit of 120.
