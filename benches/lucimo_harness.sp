@@ -34,19 +34,23 @@ VINNS VINNSRC 0 {0.5 - 0.25*xin}
 RINN VINNSRC VINN 100
 
 * 20 MHz clock and reset
-VCLK CLKS 0 pulse(0 {vdd} 0 1n 1n 24n 50n)
+* The clock's edges are smooth (1 ns from 10 to 90 %, 50 % duty) and set no
+* breakpoints: after each breakpoint ngspice restarts from a tenth of the step
+* and takes some eight steps to grow back, which cost about 15 % of the run.
+BCLK CLKS 0 v={vdd/2*(1 + tanh(17.5*sin(2*pi*20e6*(time - 0.5n))))}
+RCLK CLKS CLK 50
+VRST RSTS 0 pwl(0 0 {trst} 0 {trst + 1n} {vdd})
+RRST RSTS RSTN 1k
 
 * time-step guard for the comparator's regeneration
 * A long step across the StrongARM's regeneration can drive Newton to NaN in
 * the kit's OSDI models, which have no limiting, and ngspice 45 retries from
 * that NaN down to the minimum step. Corners every 100 ps on an isolated node,
-* from 0.1 to 1.5 ns after each sampling edge, keep the step short there.
-VSTEP STEPGUARD 0 pwl(100n 0 100.1n 1 100.2n 0 100.3n 1 100.4n 0 100.5n 1 100.6n 0 100.7n 1
-+ 100.8n 0 100.9n 1 101.0n 0 101.1n 1 101.2n 0 101.3n 1 101.4n 0 101.5n 1 300n 0) r=100n
+* from 0.1 to 1.5 ns after each sampling edge (100.5 ns and every 200 ns
+* after), keep the step short there.
+VSTEP STEPGUARD 0 pwl(100n 0 100.6n 1 100.7n 0 100.8n 1 100.9n 0 101.0n 1 101.1n 0 101.2n 1
++ 101.3n 0 101.4n 1 101.5n 0 101.6n 1 101.7n 0 101.8n 1 101.9n 0 102.0n 1 300n 0) r=100n
 RSTEP STEPGUARD 0 1meg
-RCLK CLKS CLK 50
-VRST RSTS 0 pwl(0 0 {trst} 0 {trst + 1n} {vdd})
-RRST RSTS RSTN 1k
 
 * trim code and trim mode, static
 .include benches/trim_code.sp
