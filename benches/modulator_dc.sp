@@ -1,14 +1,14 @@
 Lucimo modulator_dc: whole modulator on transistors with a DC input
-* The modulator starts from its DC-balanced voltages, settles 16 periods and is
-* read over 176 periods; scripts/dc_error.py turns the bitstream into the figures.
-* The loop study shows that this triangular window resolves the DC error to
-* about 0.1 %FS.
+* The modulator starts from its DC-balanced voltages, settles 4 periods and is
+* read over 32. scripts/dc_error.py takes the bitstream and the loop filter's
+* states at every sampling edge, and corrects the triangular-window density by
+* the charge that the states still hold.
 
 .param xin=0
 .param code=6
 .param fs=5e6
-.param settle=16
-.param periods=176
+.param settle=4
+.param periods=32
 .param tfirst=100.5n
 .param tstart={tfirst + settle/fs}
 .param tstop={tstart + periods/fs + 150n}
@@ -61,20 +61,22 @@ VTS TSN 0 {tstart}
 RTS TSN 0 1meg
 VPER PERN 0 {periods}
 RPER PERN 0 1meg
+VCODE CODEN 0 {code}
+RCODE CODEN 0 1meg
 
 .include benches/balanced_start.sp
 
 * rshunt (1 TOhm, 0.5 pA at VCM) lets the operating point converge at ss_cold.
-* Trap stopped several runs with "timestep too small" 1 to 2 ns after a
-* sampling edge, while the comparator regenerates; gear with a 5 ns step
-* passes every case met so far.
 .option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
 .tran 1n {tstop} 0 5n
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7
-save v(dout) v(qsup) i(vrrep) v(qrep) i(vrin) v(xinn) v(fsn) v(tsn) v(pern) v(vsupply) v(vrefp) v(vrefn)
+save v(dout) v(coden) v(qsup) i(vrrep) v(qrep) i(vrin) v(xinn) v(fsn) v(tsn) v(pern) v(vsupply) v(vrefp) v(vrefn)
+save v(xdut.xi1.ap) v(xdut.xi1.an) v(xdut.xi1.lpp) v(xdut.xi1.lpn) v(xdut.s1p) v(xdut.s1n)
+save v(xdut.xi1.xp) v(xdut.xi1.xn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 run
+rusage all
 let t_start = v(tsn)[0]
 let t_window = t_start + v(pern)[0]/v(fsn)[0]
 meas tran qsup0 find v(qsup) at=$&t_start
@@ -107,6 +109,18 @@ echo "t_start_s = $&t_start" >> dc_setup.txt
 let periods = v(pern)[0]
 echo "periods = $&periods" >> dc_setup.txt
 echo "t_sample_s = 125e-9" >> dc_setup.txt
+let code = v(coden)[0]
+echo "code = $&code" >> dc_setup.txt
 wrdata dout.data v(dout)
+
+* loop filter states, differential, with the signs of the loop study's model
+let a = v(xdut.xi1.ap) - v(xdut.xi1.an)
+let lp = v(xdut.xi1.lpn) - v(xdut.xi1.lpp)
+let q = v(xdut.s1p) - v(xdut.xi1.xp) - v(xdut.s1n) + v(xdut.xi1.xn)
+let v1 = v(xdut.v1p) - v(xdut.v1n)
+let v2 = v(xdut.v2p) - v(xdut.v2n)
+set wr_singlescale
+set wr_vecnames
+wrdata states.data a lp q v1 v2
 .endc
 .end

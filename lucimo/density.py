@@ -30,6 +30,54 @@ def ones_density(bits, window="triangular"):
     return float(np.dot(weights, bits))
 
 
+def conserved_weights(matrix, kick, tolerance=1e-6):
+    """Weights c of the loop's conserved charge, scaled so that c . kick = 1.
+
+    For a sampled loop x[n+1] = M x[n] + m y[n] + (input) whose filter holds
+    a pure integrator, c is the left eigenvector of M for the eigenvalue 1.
+    Summed over a record, c . (x[N] - x[0]) = sum(y) + N c . (input), so the
+    change of c . x is exactly the bits that the record still owes.
+    """
+    matrix = np.asarray(matrix, dtype=float)
+    kick = np.asarray(kick, dtype=float)
+    if matrix.ndim != 2 or matrix.shape[0] != matrix.shape[1] or kick.shape != matrix.shape[:1]:
+        raise ValueError("the period map must be square and the kick match it")
+    values, vectors = np.linalg.eig(matrix.T)
+    index = int(np.argmin(np.abs(values - 1.0)))
+    if abs(values[index] - 1.0) > tolerance:
+        raise ValueError(f"the loop has no integrator: nearest eigenvalue {values[index]:.6g}")
+    weights = np.real(vectors[:, index])
+    scale = float(weights @ kick)
+    if abs(scale) < tolerance * np.abs(weights).max() * np.abs(kick).max():
+        raise ValueError("the bits do not reach the loop's integrator")
+    return weights / scale
+
+
+def corrected_density(bits, states, weights):
+    """Triangular-window density corrected by the charge that the loop still holds.
+
+    states holds the loop's states at the record's N + 1 sampling edges, the
+    last one after the last bit. The triangular window is the sum of boxcars
+    of M = (N + 1) // 2 periods, and each boxcar is corrected by the change
+    of weights . x across it, half of it in 0/1 bits.
+    """
+    bits = np.asarray(bits, dtype=float)
+    states = np.asarray(states, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if states.ndim != 2 or states.shape[0] != bits.size + 1 or states.shape[1] != weights.size:
+        raise ValueError(
+            f"need {bits.size + 1} states of {weights.size} values for {bits.size} bits, "
+            f"got an array of shape {states.shape}"
+        )
+    if not np.all(np.isfinite(states)) or not np.all(np.isfinite(weights)):
+        raise ValueError("states and weights must be finite")
+    length = bits.size
+    boxcar = (length + 1) // 2
+    count = length + 1 - boxcar
+    change = (states[boxcar:boxcar + count] - states[:count]).sum(axis=0) @ weights
+    return ones_density(bits) - 0.5 * change / (boxcar * count)
+
+
 def read_waveform(path):
     """Read an ngspice wrdata file of "time value" rows."""
     path = Path(path)

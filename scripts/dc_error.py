@@ -2,19 +2,35 @@
 """Ones-density and DC error of a modulator_dc run folder."""
 
 import argparse
+import dataclasses
 import os
 import sys
 from pathlib import Path
 
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from lucimo.density import ones_density, read_waveform, sample_bits  # noqa: E402
+import loop_design as study  # noqa: E402
+from lucimo.density import (  # noqa: E402
+    conserved_weights, corrected_density, ones_density, read_waveform, sample_bits,
+)
 from lucimo.lines import charge_balance_gain, dc_error_pct, sc_gain  # noqa: E402
 
 SETUP_KEYS = (
     "vdd", "vin_v", "vrefp_v", "vrefn_v", "r_ohm", "cs_f", "rin_ohm",
-    "fs_hz", "t_start_s", "periods", "t_sample_s",
+    "fs_hz", "t_start_s", "periods", "t_sample_s", "code",
 )
+
+# the bench's differential states, in the order of the loop study's LOOP_STATES
+STATE_NAMES = ("a", "lp", "q", "v1", "v2")
+
+# the loop as drawn: R2, C_A, the Rg tee's equivalent and Rz
+DRAWN_LOOP = study.Loop(r2=136.3e3, ca=3.83e-12, rg=13.1e6, rz=115.6e3)
 
 
 def read_setup(path):
@@ -38,32 +54,82 @@ def read_setup(path):
     for key in ("vdd", "r_ohm", "cs_f", "rin_ohm", "fs_hz"):
         if not setup[key] > 0:
             raise ValueError(f"{path}: {key} must be positive, got {setup[key]}")
-    periods = setup["periods"]
-    if periods != int(periods) or periods < 1:
-        raise ValueError(f"{path}: periods must be a positive integer, got {periods}")
+    for key, top in (("periods", None), ("code", 15)):
+        value = setup[key]
+        if value != int(value) or value < (1 if key == "periods" else 0) or (top is not None and value > top):
+            raise ValueError(f"{path}: {key} must be an integer in range, got {value}")
     return setup
+
+
+def read_states(path):
+    """Read the bench's wrdata table of the loop states: a header, then rows."""
+    with path.open() as stream:
+        header = stream.readline().split()
+        rows = []
+        for number, line in enumerate(stream, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise ValueError(f"{path}:{number}: expected {len(header)} columns, got {len(fields)}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise ValueError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+    missing = [name for name in STATE_NAMES if name not in header[1:]]
+    if missing:
+        raise ValueError(f"{path}: no column {', '.join(missing)} in the header {header}")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    table = np.array(rows)
+    times = table[:, 0]
+    if np.any(np.diff(times) < 0):
+        raise ValueError(f"{path}: time is not monotonic")
+    columns = [header.index(name) for name in STATE_NAMES]
+    return times, table[:, columns]
+
+
+def loop_weights(rc, code):
+    """Conserved-charge weights of the drawn loop at this R*C product and code.
+
+    Rg is left out, because its leak is what the record is there to measure.
+    """
+    loop = dataclasses.replace(DRAWN_LOOP.at(rc, code), rg=np.inf)
+    matrix, kick = study.period_map(loop)
+    states = study.LOOP_STATES
+    return conserved_weights(matrix[np.ix_(states, states)], kick[states])
 
 
 def measure(folder):
     folder = Path(folder)
-    for name in ("dc_setup.txt", "dout.data"):
+    for name in ("dc_setup.txt", "dout.data", "states.data"):
         if not (folder / name).is_file():
             raise FileNotFoundError(f"{folder / name} not found")
 
     setup = read_setup(folder / "dc_setup.txt")
     times, values = read_waveform(folder / "dout.data")
     fs = setup["fs_hz"]
-    bits = sample_bits(
-        times, values, setup["t_start_s"], 1.0 / fs, int(setup["periods"]),
-        setup["t_sample_s"], setup["vdd"],
-    )
-    density = ones_density(bits)
+    count = int(setup["periods"])
+    bits = sample_bits(times, values, setup["t_start_s"], 1.0 / fs, count, setup["t_sample_s"], setup["vdd"])
+
+    state_times, state_values = read_states(folder / "states.data")
+    edges = setup["t_start_s"] + np.arange(count + 1) / fs
+    if edges[0] < state_times[0] or edges[-1] > state_times[-1]:
+        raise ValueError(f"states cover {state_times[0]:.4g} to {state_times[-1]:.4g} s, "
+                         f"the window needs {edges[0]:.4g} to {edges[-1]:.4g} s")
+    states = np.column_stack([np.interp(edges, state_times, column) for column in state_values.T])
+
+    rc = setup["r_ohm"] * setup["cs_f"] * fs
+    weights = loop_weights(rc, int(setup["code"]))
+    window = ones_density(bits)
+    density = corrected_density(bits, states, weights)
 
     vref = setup["vrefp_v"] - setup["vrefn_v"]
     balance = charge_balance_gain(setup["r_ohm"], setup["cs_f"], setup["rin_ohm"], fs)
     switched = sc_gain(setup["r_ohm"], setup["cs_f"], fs)
     return {
         "density": density,
+        "window_density": window,
         "error_pct": dc_error_pct(density, setup["vin_v"], vref, balance),
         "sc_line_error_pct": dc_error_pct(density, setup["vin_v"], vref, switched),
     }
@@ -84,6 +150,7 @@ def main(argv=None):
         return 1
 
     print(f"density = {figures['density']:.6f}")
+    print(f"window_density = {figures['window_density']:.6f}")
     print(f"error_pct = {figures['error_pct']:.4f}")
     print(f"sc_line_error_pct = {figures['sc_line_error_pct']:.4f}")
     return 0

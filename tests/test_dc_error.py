@@ -3,19 +3,31 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 SCRIPT = ROOT / "scripts" / "dc_error.py"
 
+sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT))
 
-def run_folder(case, folder, setup=True, waveform=True):
-    """Lay out a run folder from a case; the cases keep the waveform as dout.txt."""
+import dc_error  # noqa: E402
+import loop_design as study  # noqa: E402
+
+
+def run_folder(case, folder, setup=True, waveform=True, states=True):
+    """Lay out a run folder from a case; the cases keep the waveforms as .txt files.
+
+    The cases' states are constant, so the correction is zero there.
+    """
     if setup:
         shutil.copy(CASES / case / "dc_setup.txt", folder / "dc_setup.txt")
     if waveform:
         shutil.copy(CASES / case / "dout.txt", folder / "dout.data")
+    if states:
+        shutil.copy(CASES / case / "states.txt", folder / "states.data")
     return folder
 
 
@@ -45,9 +57,10 @@ def test_wcs_stream_sits_on_charge_balance_line_only(tmp_path):
     assert figures["sc_line_error_pct"] == pytest.approx(8.048, abs=2e-3)
 
 
-@pytest.mark.parametrize("missing", ["dc_setup.txt", "dout.data"])
+@pytest.mark.parametrize("missing", ["dc_setup.txt", "dout.data", "states.data"])
 def test_missing_file_fails(tmp_path, missing):
-    run_folder("dc_nominal", tmp_path, setup=missing != "dc_setup.txt", waveform=missing != "dout.data")
+    run_folder("dc_nominal", tmp_path, setup=missing != "dc_setup.txt", waveform=missing != "dout.data",
+               states=missing != "states.data")
     result, _ = run(tmp_path)
     assert result.returncode != 0
     assert missing in result.stderr
@@ -103,3 +116,96 @@ def test_zero_capacitance_fails(tmp_path):
     assert result.returncode != 0
     assert "cs_f must be positive" in result.stderr
     assert "error_pct" not in figures
+
+
+def model_run(folder, xin, settle=4, periods=32, long_periods=20000):
+    """A modulator_dc run folder from the loop study's model of the drawn loop.
+
+    Returns the plain ones-density of a long run of the same loop, the answer
+    that the short record must find.
+    """
+    loop = dc_error.DRAWN_LOOP.at(1.0, 6)
+    matrix, kick = study.period_map(loop)
+    state = np.zeros(study.STATES)
+    state[study.SIN] = xin * study.FULL_SCALE
+    bits, states = [], []
+    for _ in range(settle + long_periods + 1):
+        states.append(state[study.LOOP_STATES].copy())
+        bit = 1.0 if state[study.V2] >= 0 else 0.0
+        bits.append(bit)
+        state = matrix @ state + kick * (2 * bit - 1)
+    long_density = float(np.mean(bits[settle:settle + long_periods]))
+
+    fs, t_start, vdd = 5e6, 2e-6, 1.2
+    edges = t_start + (np.arange(settle + periods + 1) - settle) / fs
+    # each bit is on the node from 26 ns after its edge to 25 ns after the next
+    with (folder / "dout.data").open("w") as stream:
+        level = 0.0
+        stream.write(f" 0.0 {level:.3f}\n")
+        for edge, bit in zip(edges, bits):
+            if edge <= 0:
+                continue
+            stream.write(f" {edge + 25e-9:.9e} {level:.3f}\n")
+            level = bit * vdd
+            stream.write(f" {edge + 26e-9:.9e} {level:.3f}\n")
+        stream.write(f" {edges[-1] + 200e-9:.9e} {level:.3f}\n")
+    with (folder / "states.data").open("w") as stream:
+        stream.write("time a lp q v1 v2\n")
+        for edge, row in zip(edges, states):
+            if edge > 0:
+                stream.write(" ".join(f"{value:.9e}" for value in (edge, *row)) + "\n")
+    (folder / "dc_setup.txt").write_text(
+        f"vdd = {vdd}\nvin_v = {xin * study.FULL_SCALE}\nvrefp_v = 0.85\nvrefn_v = 0.15\n"
+        f"r_ohm = 100e3\ncs_f = 2e-12\nrin_ohm = 200e3\nfs_hz = {fs}\nt_start_s = {t_start}\n"
+        f"periods = {periods}\nt_sample_s = 125e-9\ncode = 6\n"
+    )
+    return long_density
+
+
+@pytest.mark.parametrize("xin", [0.5, 0.25, -0.4])
+def test_short_record_finds_the_long_run_density(tmp_path, xin):
+    # The model's 32-period window alone is 0.0008 to 0.002 off the long run;
+    # corrected it is within 0.0003. Twice the weights or their opposite
+    # sign leaves 0.001 to 0.004.
+    long_density = model_run(tmp_path, xin)
+    result, figures = run(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["density"] == pytest.approx(long_density, abs=4e-4)
+    assert abs(figures["window_density"] - long_density) > 6e-4
+
+
+def test_states_short_of_the_window_fail(tmp_path):
+    model_run(tmp_path, 0.25)
+    lines = (tmp_path / "states.data").read_text().splitlines()
+    (tmp_path / "states.data").write_text("\n".join(lines[:-3]) + "\n")
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "the window needs" in result.stderr
+
+
+def test_garbled_states_fail(tmp_path):
+    model_run(tmp_path, 0.25)
+    lines = (tmp_path / "states.data").read_text().splitlines()
+    lines[10] = lines[10].rsplit(" ", 1)[0]
+    (tmp_path / "states.data").write_text("\n".join(lines) + "\n")
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "states.data:11" in result.stderr
+
+
+def test_states_without_a_column_fail(tmp_path):
+    model_run(tmp_path, 0.25)
+    text = (tmp_path / "states.data").read_text().replace("time a lp q v1 v2", "time a lp x v1 v2")
+    (tmp_path / "states.data").write_text(text)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "no column q" in result.stderr
+
+
+def test_code_out_of_range_fails(tmp_path):
+    model_run(tmp_path, 0.25)
+    text = (tmp_path / "dc_setup.txt").read_text().replace("code = 6", "code = 16")
+    (tmp_path / "dc_setup.txt").write_text(text)
+    result, _ = run(tmp_path)
+    assert result.returncode != 0
+    assert "code must be" in result.stderr
