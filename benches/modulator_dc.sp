@@ -67,8 +67,12 @@ RCODE CODEN 0 1meg
 .include benches/balanced_start.sp
 
 * rshunt (1 TOhm, 0.5 pA at VCM) lets the operating point converge at ss_cold.
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
-.tran 1n {tstop} 0 5n
+* chgtol puts a floor of reltol*chgtol = 0.1 fC (1 mV on 100 fF) under each
+* capacitor's truncation-error tolerance. The density rests on charge, which
+* the integration conserves at any step, and the default of 1e-14 costs a
+* third more iterations.
+.option method=trap reltol=1e-3 chgtol=1e-13 rshunt=1e12
+.tran 1n {tstop} 0 20n
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7

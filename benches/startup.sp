@@ -17,8 +17,13 @@ CDEC VDD 0 1n
 VTE TENDN 0 {tend}
 RTE TENDN 0 1meg
 
+* chgtol puts a floor of reltol*chgtol = 0.1 fC (1 mV on 100 fF) under each
+* capacitor's truncation-error tolerance. With the default of 1e-14 the ff_hot
+* run cost half as much CPU again, and both output common modes kept the same
+* envelope within 3 mV; only the bitstream moved, and with it the last time the
+* ripple grazed the 10 mV window (cm1 10.63 against 10.43 us).
 .option method=trap reltol=1e-3 chgtol=1e-13
-.tran 1n {tend} 0 5n uic
+.tran 1n {tend} 0 20n uic
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7

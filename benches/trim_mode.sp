@@ -22,11 +22,8 @@ RTS TSN 0 1meg
 .include benches/balanced_start.sp
 
 * rshunt (1 TOhm, 0.5 pA at VCM) lets the operating point converge at ss_cold.
-* Trap stopped several runs with "timestep too small" 1 to 2 ns after a
-* sampling edge, while the comparator regenerates; gear with a 5 ns step
-* passes every case met so far.
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
-.tran 1n {tstop} 0 5n
+.option method=trap reltol=1e-3 chgtol=1e-13 rshunt=1e12
+.tran 1n {tstop} 0 20n
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7
