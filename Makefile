@@ -25,23 +25,18 @@ $(SETUP): requirements.txt
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# The three configurations run side by side, the short two on few cores, and
-# each prints its log when all are done. Every configuration is run even when
-# one fails, and then the target fails.
+# The three configurations run one after another, each on every core, so that
+# no simulation waits for a core and eats into its time limit. Every
+# configuration is run even when one fails, and then the target fails.
 CORES := $(shell nproc)
+CONFIGS := lucimo crossings integrator1
 signoff: rtl setup layout pex
 	cat signoff/pending
-	mkdir -p $(BUILD)/logs; rm -f $(BUILD)/logs/*.rc
-	(signoff run -j 1 signoff/integrator1.toml > $(BUILD)/logs/integrator1.log 2>&1; \
-	  echo $$? > $(BUILD)/logs/integrator1.rc) & \
-	(signoff run -j 2 signoff/crossings.toml > $(BUILD)/logs/crossings.log 2>&1; \
-	  echo $$? > $(BUILD)/logs/crossings.rc) & \
-	(signoff run -j $(CORES) signoff/lucimo.toml > $(BUILD)/logs/lucimo.log 2>&1; \
-	  echo $$? > $(BUILD)/logs/lucimo.rc) & \
-	wait; status=0; \
-	for config in lucimo crossings integrator1; do \
+	mkdir -p $(BUILD)/logs
+	status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run -j $(CORES) signoff/$$config.toml > $(BUILD)/logs/$$config.log 2>&1 || status=1; \
 	  cat $(BUILD)/logs/$$config.log; \
-	  [ "$$(cat $(BUILD)/logs/$$config.rc)" = 0 ] || status=1; \
 	done; exit $$status
 
 check: test signoff

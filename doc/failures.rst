@@ -459,3 +459,61 @@ plate by 0.59 fF outside the device, so every unit counts about 2 % large. To
 offset it, each Y runs beside the other half's bit-3 unit net (11 fF) and
 beside its own X (6.3 fF). The bridge then balances at 5.82, 0.343 and 13.79
 (1.19, 0.79 and 1.77 % at tt, ss_cold and ff_hot, signoff sim of 2026-12-21).
+
+Newton retries from NaN
+-----------------------
+The design review traced the two runs that still stopped (modulator_dc at
+ss_cold +0.5 FS at 16.30 us, startup at tt at 19.60 us) in a copy of ngspice
+45. About 0.9 ns after the strobe rises, while the StrongARM's first stage
+regenerates, the step controller took one 311 ps step. Newton diverged on it,
+and because the kit's OSDI models (PSP, r3_cmc) have no limiting, the latch
+nodes reached tens of kilovolts and the branch values NaN within eight
+iterations. ngspice 45 then cuts the step and retries from the failed solve's
+last iterate instead of the last accepted point, so every retry starts from
+NaN, down to the minimum step. Divergences that stay finite recover, which is
+why every option tried before (previous entry) only moved the stops. The
+harness now puts a breakpoint every 100 ps on an isolated node from 0.1 to
+1.5 ns after each sampling edge, so the step stays short through the
+regeneration. With only that change, on the old clock and record, both runs
+finish: ss_cold +0.5 FS at 0.3325 %FS and 107.7 uW, and startup at tt with
+cm1 at 6.63 us and cm2 at 7.43 us, the figures that a copy of ngspice with a
+corrected retry gives (signoff sim on the drawn block, 2026-12-21). The guard
+costs 14 % more iterations (15 273 against 13 340 in a 14-period slice of
+modulator_dc at tt).
+
+Clock breakpoints
+-----------------
+In that slice most of the 225 time points of each period sat at the clock
+and phase edges. After each breakpoint ngspice restarts from a tenth of the
+step and takes some eight steps to grow back, and the bench clock's ramps set
+16 breakpoints a period, three of its edges at instants where the logic does
+nothing. The bench clock is now a smooth edge of the same 1 ns rise, 50 %
+duty and 50 Ohm source, which sets no breakpoints. With the guard in place
+the slice took 13 559 iterations against 15 273.
+
+Whole-modulator record cost
+---------------------------
+On an idle 8-core machine of this kind at 2.0 GHz a clean clone's CI took
+57 minutes and 363 CPU-minutes, and two thirds of it went to the 22
+modulator_dc runs: one run at tt +0.5 FS took 10.6 CPU-minutes (signoff sim,
+2026-12-21). The slice above showed the cost in the record's length, not in
+its step: 225 time points a period, 3.8 iterations a point and 4.1 ms of
+device evaluation an iteration, and a maximum step of 50 ns instead of 5 ns
+removed only 6 % of the points. The plain triangular window needed 176
+periods because what the loop filter still holds at its ends enters the
+estimate. scripts/dc_error.py now corrects the triangular density by the
+change of the loop's conserved charge across the window (the left
+eigenvector of the loop study's period map), so modulator_dc reads 32
+periods after 4. The DC record study resolves the DC error to 0.08 to 0.13
+%FS with the short record, against 0.08 %FS for the old one (model,
+doc/dc_record.txt). With trap and a 20 ns step under the guard, one run at
+tt costs 1.8 CPU-minutes instead of 2.3 with gear at 5 ns, and both gave the
+same corrected density within 1e-4 although their window densities differ
+by 0.015 (0.6744 and 0.6745, +0.5 FS, signoff sim on the drawn block).
+A run of 528 periods after 4 (three times the old record, trap, tt +0.5 FS,
+signoff sim on the drawn block, 26 CPU-minutes) gives 0.2554 %FS over its
+whole length. Its sixteen 32-period windows, each corrected, lie 0.04 %FS
+above that on average with a spread of 0.10 %FS (0.21 at most), about what
+its three plain 176-period windows show (-0.12 to +0.10 %FS), while the
+plain 32-period windows are up to 7.5 %FS off. The 32-period record at the
+start of a run gives 0.1795 %FS, the old record gave 0.1763.
