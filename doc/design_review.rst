@@ -5,9 +5,10 @@ The plan was reviewed before any circuit was drawn, by reviewers who had only
 the specification, the plan and the reference paper. They worked concrete cases
 by hand and with ideal behavioural loops. A second reading of the plan later
 added two cases (P1 and P2). A review of the first circuit, which read every
-netlist and bench and ran them, found F1 to F8. Each row below names the test
-or run that covers the case today; where nothing covers it yet, the row says
-so.
+netlist and bench and ran them, found F1 to F8. A review of the corners and
+the drawn integrator 1 found G1 to G6 and H1 to H4. Each row below names the
+test or run that covers the case today; where nothing covers it yet, the row
+says so.
 
 .. list-table::
    :header-rows: 1
@@ -93,11 +94,12 @@ so.
      - 22 whole-modulator transients at about 12 minutes each threaten CI's
        time.
      - medium
-     - DC-balanced start, 40 settling periods and a 256-period triangular
-       window; no planted fault on modulator_dc.
-     - The CPU time of one modulator_dc run (about 22 minutes at tt) and of
-       the whole CI run (64 minutes on 8 cores) is in the README. Before the fix of its simulator
-       settings and trim banks, one run did not finish in 30 minutes.
+     - DC-balanced start and a short record; no planted fault on
+       modulator_dc. The record is now 4 + 32 periods with the density
+       corrected by the loop's conserved charge (G6).
+     - The README gives the CPU time of one modulator_dc run, its time
+       points, and the CPU time and duration of the whole CI run, with the
+       CPU model and the run that measured them.
    * - P1
      - The pilot bridge is never simulated as a circuit, so a bridge that
        balances off nominal, or is wired with the wrong sign, passes every
@@ -126,16 +128,17 @@ so.
        periods, and each of six banks had its own code inverters.
      - high
      - A defined start (servo and CMFB ties until reset, named switched
-       capacitors and latch, rshunt), a 10 ns step, a 16 + 176 period
-       record, one set of code inverters in the core.
-     - scripts/dc_record.py (doc/dc_record.txt, model): the short record
-       resolves the DC error to 0.07 to 0.10 %FS over 121 inputs at
-       R·C = 0.81, 1 and 1.21, against 0.06 to 0.10 %FS for the old one.
-       The README gives the CPU time of one run and of CI. With integrator 1
-       drawn, its reduced extraction (layout/reduce_pex.py and its tests)
-       runs modulator_dc at tt in 304 CPU-seconds against 287 on the
-       schematic (same machine and load); Magic's unreduced extraction took
-       13.6 CPU-minutes in an earlier scratch run.
+       capacitors and latch, rshunt), a longer step, a shorter record, one
+       set of code inverters in the core. The record is now 4 + 32 periods,
+       its triangular density corrected by the loop's conserved charge
+       (G6).
+     - scripts/dc_record.py (doc/dc_record.txt, model of the drawn loop):
+       the corrected 4 + 32 record resolves the DC error to 0.08 to 0.13 %FS
+       over 121 inputs at R·C = 0.81, 1 and 1.21, against 0.08 %FS for the
+       old plain 16 + 176 record, both measured against a corrected run of
+       12 000 periods. The README gives the CPU time of one run and of CI.
+       The reduced extraction of integrator 1 (layout/reduce_pex.py and its
+       tests) costs about what the schematic does.
    * - F2
      - In trim mode at tt the bridge's 5 to 7 µA and 1.4 pC packets drove
        v1 from 0.35 to 1.18 V per side, v2 to the rails and DOUT to 0.
