@@ -9,6 +9,7 @@ Vdd vdd 0 1.2
 Vcm vcm 0 0.5
 Vrefp vrefp 0 0.85
 Vrefn vrefn 0 0.15
+Vten ten 0 1.2
 
 .include circuits/integrator1.sp
 .include circuits/lucimo_core.sp
@@ -27,9 +28,9 @@ XMB pmir ib 0 vdd pmos_bias_mirror
 Vs1 s1 0 pulse(0 1.2 49.85n 0.3n 0.3n 49.7n 200n)
 Vs2 s2 0 pulse(1.2 0 24.85n 0.3n 0.3n 99.7n 200n)
 Xb1 phi1 s1 vdd 0 sg13g2_buf_4
-Xi1 phi1b s1 vdd 0 sg13g2_inv_4
+Xn1 phi1b s1 vdd 0 sg13g2_inv_4
 Xb2 phi2 s2 vdd 0 sg13g2_buf_4
-Xi2 phi2b s2 vdd 0 sg13g2_inv_4
+Xn2 phi2b s2 vdd 0 sg13g2_inv_4
 
 * pilot low for eight periods, high for nine, low again
 * After each pilot edge J and the summing nodes take about five periods to
@@ -41,7 +42,7 @@ Xbpil pilot spil vdd 0 sg13g2_buf_1
 
 * integrator 1 in trim mode, its DAC idle; the bridge's current is read
 * through 0 V sources on its way into the summing nodes
-XI1 vdd 0 vcm ib vinp vinn vrefp vrefn phi1 phi1b phi2 phi2b 0 vdd 0 vdd pilot vdd
+XI1 vdd 0 vcm ib vinp vinn vrefp vrefn phi1 phi1b phi2 phi2b 0 vdd 0 vdd pilot ten
 + t0 t1 t2 t3 t0b t1b t2b t3b vcm vcm v1p v1n v1p v1n s1p s1n bp bn integrator1
 Vmp bp s1p 0
 Vmn bn s1n 0
@@ -52,15 +53,18 @@ XL2N v1n vcm 0 integrator2_input
 
 * Without the modulator loop the integrator has no DC feedback. An ideal
 * differential servo through 1 kH into the input pins sets the operating point
-* and is open over the run; 1 F holds the input pins.
-RINP vinp vinpb 100
-RINN vinn vinnb 100
+* and is open over the run; 1 F holds the input pins. The 0 V sources in
+* front of the pins carry the R_in measurement.
+RINP vinps vinpb 100
+RINN vinns vinnb 100
 CINP vinpb vcm 1
 CINN vinnb vcm 1
 EFBP fbp vcm v1p v1n 0.5
 EFBN fbn vcm v1n v1p 0.5
 LFBP fbp vinpb 1e3
 LFBN fbn vinnb 1e3
+Vrp vinps vinp dc 0 ac 0
+Vrn vinns vinn dc 0 ac 0
 
 * The CMFB sense node has no DC path with the switches static; it is tied to
 * the output common mode for the operating point and let go at 100 ns.
@@ -75,39 +79,112 @@ Cq qd 0 1
 Rq qd 0 1e15
 .ic v(qd)=0
 
-* R_in as in integrator 1
-Vrin rin 0 1
-XRIN0 rin rinm 0 resistor_100k
-XRIN1 rinm 0 0 resistor_100k
-
-* C1 bank, A driven about VCM, current read at B held on VCM
-Va a vcm dc 0 ac 1
-Vb b vcm 0
-Xbank a b vdd 0 t0 t1 t2 t3 t0b t1b t2b t3b trim_bank cnom=8p
-
-* bridge disabled, for its load and leakage on the summing nodes
-Vop op 0 0.5 ac 1
-Von on 0 0.5
-Xbridgeoff vdd 0 vcm 0 0 phi1 phi1b phi2 phi2b t0 t1 t2 t3 t0b t1b t2b t3b op on pilot_bridge
+* AC probes on integrator 1's own nets: C1 from XP and XN to the summing
+* nodes, and the outputs held
+* Each probe reaches its net through 1 F, which is open at DC, so the
+* operating point is the block's own. The control block shrinks the six
+* capacitors to 1 aF before any transient.
+Vpxp pxp vcm dc 0 ac 0
+Vpxn pxn vcm dc 0 ac 0
+Vps1p ps1p vcm dc 0 ac 0
+Vps1n ps1n vcm dc 0 ac 0
+Vpv1p pv1p vcm dc 0 ac 0
+Vpv1n pv1n vcm dc 0 ac 0
+Cpxp pxp xi1.xp 1
+Cpxn pxn xi1.xn 1
+Cps1p ps1p s1p 1
+Cps1n ps1n s1n 1
+Cpv1p pv1p v1p 1
+Cpv1n pv1n v1n 1
 
 .control
-save qd v(s1p) v(s1n) v(v1p) v(v1n) i(vrin) i(vb) i(vop) i(von)
+save qd v(s1p) v(s1n) v(v1p) v(v1n) v(vinp) v(vinn)
++ i(vmp) i(vmn) i(vrp) i(vrn) i(vps1p) i(vps1n)
 
 let f = 100e3
+let fr = 10
+let rinp = vector(1)
+let rinn = vector(1)
 let rin = vector(1)
-let leak = vector(2)
-let c1 = vector(16)
+let c1p = vector(16)
+let c1n = vector(16)
+let off_cap = vector(1)
+let leak = vector(1)
+
+* R_in at 10 Hz, where C_lp,in takes a negligible part of the current
+alter @vrp[acmag] = 1
+alter @vrn[acmag] = 1
+alter @vrn[acphase] = 180
+ac lin 1 $&fr $&fr
+let rinp[0] = real((v(vinp) - v(s1p))/i(vrp))
+let rinn[0] = real((v(vinn) - v(s1n))/i(vrn))
+destroy
+let rin = (rinp + rinn)/2
+alter @vrp[acmag] = 0
+alter @vrn[acmag] = 0
+
+* C1 at every code, summing nodes and outputs held
+* XP and XN are driven in antiphase, so the coupling from each X to the other
+* half's summing node counts as it does in the running integrator.
+alter @vpxp[acmag] = 1
+alter @vpxn[acmag] = 1
+alter @vpxn[acphase] = 180
+let code = 0
+while code lt 16
+  let v0 = 1.2*(code - 2*floor(code/2))
+  let v1 = 1.2*(floor(code/2) - 2*floor(code/4))
+  let v2 = 1.2*(floor(code/4) - 2*floor(code/8))
+  let v3 = 1.2*floor(code/8)
+  alter vt0 dc = $&v0
+  alter vt1 dc = $&v1
+  alter vt2 dc = $&v2
+  alter vt3 dc = $&v3
+  ac lin 1 $&f $&f
+  let c1p[code] = imag(i(vps1p))/(2*pi*f)
+  let c1n[code] = -imag(i(vps1n))/(2*pi*f)
+  destroy
+  let code = code + 1
+end
+let c1 = (c1p + c1n)/2
+alter @vpxp[acmag] = 0
+alter @vpxn[acmag] = 0
+
+* bridge disabled at code 15, its leakage and load on the summing nodes
+alter vten dc = 0
+op
+let leak[0] = (abs(i(vmp)) + abs(i(vmn)) + abs(abs(i(vmp)) - abs(i(vmn))))/2
+destroy
+alter @vps1p[acmag] = 1
+alter @vps1n[acmag] = 1
+alter @vps1n[acphase] = 180
+ac lin 1 $&f $&f
+let offp = -imag(i(vmp))/(2*pi*f)
+let offn = imag(i(vmn))/(2*pi*f)
+let off_cap[0] = (offp + offn + abs(offp - offn))/2
+destroy
+alter @vps1p[acmag] = 0
+alter @vps1n[acmag] = 0
+alter vten dc = 1.2
+
+* probes out of the way of the transients
+alter cpxp = 1e-18
+alter cpxn = 1e-18
+alter cps1p = 1e-18
+alter cps1n = 1e-18
+alter cpv1p = 1e-18
+alter cpv1n = 1e-18
+
+* R_in*C1 relative to 200 kOhm times 8 pF, and its line over the codes
+let rc_rel = rin*c1/(200e3*8e-12)
+let rc_dev = abs(rc_rel - 1)
+let codes = vector(16)
+let rc_slope = (mean(codes*rc_rel) - mean(codes)*mean(rc_rel))/(mean(codes*codes) - mean(codes)^2)
+let rc_intercept = mean(rc_rel) - rc_slope*mean(codes)
+let rc_zero_code = (1 - rc_intercept)/rc_slope
+
+* residue at every third code
 let residue = vector(6)
 let span = 0*vector(2)
-let off_cap = vector(1)
-
-op
-let rin[0] = 1/abs(i(vrin))
-let leak[0] = abs(i(vop))
-let leak[1] = abs(i(von))
-destroy
-
-* C1 at every code, the residue at every third
 let code = 0
 while code lt 16
   let v0 = 1.2*(code - 2*floor(code/2))
@@ -119,40 +196,29 @@ while code lt 16
   alter vt2 dc = $&v2
   alter vt3 dc = $&v3
 
-  ac lin 1 $&f $&f
-  let c1[code] = abs(imag(i(vb)))/(2*pi*f)
-  let off_cap[0] = abs(imag(i(vop)))/(2*pi*f)
-  destroy
-
-  if code - 3*floor(code/3) lt 0.5
-    tran 0.2n 4.805u 0 1n
-    meas tran q1 find v(qd) at=1201n
-    meas tran q2 find v(qd) at=1601n
-    meas tran q3 find v(qd) at=2601n
-    meas tran q4 find v(qd) at=3401n
-    meas tran q5 find v(qd) at=4401n
-    meas tran q6 find v(qd) at=4801n
-    let residue[code/3] = ((q4 - q3) - (q2 - q1) - (q6 - q5))/800e-9
-    let s1d = v(s1p) - v(s1n)
-    let v1d = v(v1p) - v(v1n)
-    meas tran s1max max s1d from=1201n to=4801n
-    meas tran s1min min s1d from=1201n to=4801n
-    meas tran v1max max v1d from=1201n to=4801n
-    meas tran v1min min v1d from=1201n to=4801n
-    if s1max - s1min gt span[0]
-      let span[0] = s1max - s1min
-    end
-    if v1max - v1min gt span[1]
-      let span[1] = v1max - v1min
-    end
-    destroy
+  tran 0.2n 4.805u 0 1n
+  meas tran q1 find v(qd) at=1201n
+  meas tran q2 find v(qd) at=1601n
+  meas tran q3 find v(qd) at=2601n
+  meas tran q4 find v(qd) at=3401n
+  meas tran q5 find v(qd) at=4401n
+  meas tran q6 find v(qd) at=4801n
+  let residue[code/3] = ((q4 - q3) - (q2 - q1) - (q6 - q5))/800e-9
+  let s1d = v(s1p) - v(s1n)
+  let v1d = v(v1p) - v(v1n)
+  meas tran s1max max s1d from=1201n to=4801n
+  meas tran s1min min s1d from=1201n to=4801n
+  meas tran v1max max v1d from=1201n to=4801n
+  meas tran v1min min v1d from=1201n to=4801n
+  if s1max - s1min gt span[0]
+    let span[0] = s1max - s1min
   end
-  let code = code + 1
+  if v1max - v1min gt span[1]
+    let span[1] = v1max - v1min
+  end
+  destroy
+  let code = code + 3
 end
-
-* R_in*C1 relative to 200 kOhm times 8 pF
-let rc_rel = rin*c1/(200e3*8e-12)
-let rc_dev = abs(rc_rel - 1)
 
 * code nearest the residue's zero crossing, else the fit's zero
 let measured = 3*vector(6)
@@ -184,25 +250,25 @@ while k lt 16
   let k = k + 1
 end
 
-* R_in*C1 on a straight line, and its error where the bridge balances
-let codes = vector(16)
-let rc_slope = (mean(codes*rc_rel) - mean(codes)*mean(rc_rel))/(mean(codes*codes) - mean(codes)^2)
-let rc_intercept = mean(rc_rel) - rc_slope*mean(codes)
-let rc_zero_code = (1 - rc_intercept)/rc_slope
+* R_in*C1 error where the bridge balances, on the line and at the code
 let balance_rc_error_pct = 100*(rc_intercept + rc_slope*bridge_zero_code - 1)
+let rc_error_pct = 100*rc_dev[bridge_code]
+let rc_best_pct = 100*rc_dev[best_code]
 
 let residue_slope_na = slope*1e9
 let residue_code0_na = residue[0]*1e9
 let residue_code15_na = residue[5]*1e9
-let rc_error_pct = 100*rc_dev[bridge_code]
-let rc_best_pct = 100*rc_dev[best_code]
 let rin_kohm = rin/1e3
+let rin_p_kohm = rinp/1e3
+let rin_n_kohm = rinn/1e3
 let c1_code0_pf = c1[0]*1e12
 let c1_code15_pf = c1[15]*1e12
+let c1_bridge_code_pf = c1[bridge_code]*1e12
+let c1_pn_diff_ff = vecmax(abs(c1p - c1n))*1e15
 let s1_span_mv = span[0]*1e3
 let v1_span_mv = span[1]*1e3
 let bridge_off_cap_ff = off_cap*1e15
-let bridge_off_leak_pa = vecmax(leak)*1e12
+let bridge_off_leak_pa = leak*1e12
 echo "bridge_code = $&bridge_code"
 echo "bridge_zero_code = $&bridge_zero_code"
 echo "residue_slope_na = $&residue_slope_na"
@@ -214,11 +280,18 @@ echo "balance_rc_error_pct = $&balance_rc_error_pct"
 echo "rc_error_pct = $&rc_error_pct"
 echo "rc_best_pct = $&rc_best_pct"
 echo "rin_kohm = $&rin_kohm"
+echo "rin_p_kohm = $&rin_p_kohm"
+echo "rin_n_kohm = $&rin_n_kohm"
 echo "c1_code0_pf = $&c1_code0_pf"
 echo "c1_code15_pf = $&c1_code15_pf"
+echo "c1_bridge_code_pf = $&c1_bridge_code_pf"
+echo "c1_pn_diff_ff = $&c1_pn_diff_ff"
 echo "s1_span_mv = $&s1_span_mv"
 echo "v1_span_mv = $&v1_span_mv"
 echo "bridge_off_cap_ff = $&bridge_off_cap_ff"
 echo "bridge_off_leak_pa = $&bridge_off_leak_pa"
+
+* run cost
+rusage all
 .endc
 .end
