@@ -182,11 +182,29 @@ let rc_slope = (mean(codes*rc_rel) - mean(codes)*mean(rc_rel))/(mean(codes*codes
 let rc_intercept = mean(rc_rel) - rc_slope*mean(codes)
 let rc_zero_code = (1 - rc_intercept)/rc_slope
 
-* residue at every third code
+* residue on the codes 0, 3, ..., 15, starting nearest the line's zero
+* The residue is close to linear in the code and falls as the code rises, so
+* a positive residue sends the next run one grid step up and a negative one
+* down, and the search stops once two neighbours bracket the zero. A run
+* costs about a third of a CPU-minute; a 2 ns step and reltol 1e-3 moved the
+* residue by 0.01 nA against 1 ns and 1e-4, and the slope is about 3 nA per code.
+option reltol=1e-3
 let residue = vector(6)
 let span = 0*vector(2)
-let code = 0
-while code lt 16
+let first = floor(rc_zero_code/3 + 0.5)
+if first lt 0
+  let first = 0
+end
+if first gt 5
+  let first = 5
+end
+let next = first
+let lo = first
+let hi = first
+let runs = 0
+let zero_at = -1
+while runs lt 6
+  let code = 3*next
   let v0 = 1.2*(code - 2*floor(code/2))
   let v1 = 1.2*(floor(code/2) - 2*floor(code/4))
   let v2 = 1.2*(floor(code/4) - 2*floor(code/8))
@@ -196,14 +214,14 @@ while code lt 16
   alter vt2 dc = $&v2
   alter vt3 dc = $&v3
 
-  tran 0.2n 4.805u 0 1n
+  tran 0.5n 4.805u 0 2n
   meas tran q1 find v(qd) at=1201n
   meas tran q2 find v(qd) at=1601n
   meas tran q3 find v(qd) at=2601n
   meas tran q4 find v(qd) at=3401n
   meas tran q5 find v(qd) at=4401n
   meas tran q6 find v(qd) at=4801n
-  let residue[code/3] = ((q4 - q3) - (q2 - q1) - (q6 - q5))/800e-9
+  let residue[next] = ((q4 - q3) - (q2 - q1) - (q6 - q5))/800e-9
   let s1d = v(s1p) - v(s1n)
   let v1d = v(v1p) - v(v1n)
   meas tran s1max max s1d from=1201n to=4801n
@@ -217,21 +235,60 @@ while code lt 16
     let span[1] = v1max - v1min
   end
   destroy
-  let code = code + 3
+  let runs = runs + 1
+
+  if next lt lo
+    let lo = next
+  end
+  if next gt hi
+    let hi = next
+  end
+  let k = lo
+  while k lt hi
+    if residue[k]*residue[k+1] le 0
+      let zero_at = k
+    end
+    let k = k + 1
+  end
+  if zero_at ge 0
+    break
+  end
+
+  * toward the zero, and out the other side once after a first run at an end
+  if runs eq 1
+    let up = residue[next] gt 0
+  else
+    let up = abs(residue[hi]) lt abs(residue[lo])
+  end
+  if up
+    let next = hi + 1
+  else
+    let next = lo - 1
+  end
+  if next gt 5
+    if runs gt 1
+      break
+    end
+    let next = lo - 1
+  end
+  if next lt 0
+    if runs gt 1
+      break
+    end
+    let next = hi + 1
+  end
 end
 
-* code nearest the residue's zero crossing, else the fit's zero
-let measured = 3*vector(6)
-let slope = (mean(measured*residue) - mean(measured)*mean(residue))/(mean(measured*measured) - mean(measured)^2)
-let intercept = mean(residue) - slope*mean(measured)
-let bridge_zero_code = -intercept/slope
-let k = 0
-while k lt 5
-  if residue[k]*residue[k+1] le 0
-    let bridge_zero_code = 3*k + 3*residue[k]/(residue[k] - residue[k+1])
+* zero between the bracketing pair, else extrapolated from the end pair nearer it
+if zero_at lt 0
+  if abs(residue[hi]) lt abs(residue[lo])
+    let zero_at = hi - 1
+  else
+    let zero_at = lo
   end
-  let k = k + 1
 end
+let k = zero_at
+let bridge_zero_code = 3*k + 3*residue[k]/(residue[k] - residue[k+1])
 let bridge_code = floor(bridge_zero_code + 0.5)
 if bridge_code lt 0
   let bridge_code = 0
@@ -255,9 +312,12 @@ let balance_rc_error_pct = 100*(rc_intercept + rc_slope*bridge_zero_code - 1)
 let rc_error_pct = 100*rc_dev[bridge_code]
 let rc_best_pct = 100*rc_dev[best_code]
 
-let residue_slope_na = slope*1e9
-let residue_code0_na = residue[0]*1e9
-let residue_code15_na = residue[5]*1e9
+let bracket_code_low = 3*zero_at
+let bracket_code_high = 3*zero_at + 3
+let residue_bracket_low_na = residue[zero_at]*1e9
+let residue_bracket_high_na = residue[zero_at + 1]*1e9
+let residue_slope_na = (residue[zero_at + 1] - residue[zero_at])/3*1e9
+let bridge_transients = runs
 let rin_kohm = rin/1e3
 let rin_p_kohm = rinp/1e3
 let rin_n_kohm = rinn/1e3
@@ -271,9 +331,12 @@ let bridge_off_cap_ff = off_cap*1e15
 let bridge_off_leak_pa = leak*1e12
 echo "bridge_code = $&bridge_code"
 echo "bridge_zero_code = $&bridge_zero_code"
+echo "bridge_transients = $&bridge_transients"
+echo "bracket_code_low = $&bracket_code_low"
+echo "bracket_code_high = $&bracket_code_high"
+echo "residue_bracket_low_na = $&residue_bracket_low_na"
+echo "residue_bracket_high_na = $&residue_bracket_high_na"
 echo "residue_slope_na = $&residue_slope_na"
-echo "residue_code0_na = $&residue_code0_na"
-echo "residue_code15_na = $&residue_code15_na"
 echo "best_code = $&best_code"
 echo "rc_zero_code = $&rc_zero_code"
 echo "balance_rc_error_pct = $&balance_rc_error_pct"
