@@ -185,10 +185,11 @@ let rc_zero_code = (1 - rc_intercept)/rc_slope
 * residue on the codes 0, 3, ..., 15, starting nearest the line's zero
 * The residue is close to linear in the code and falls as the code rises, so
 * a positive residue sends the next run one grid step up and a negative one
-* down, and the search stops once two neighbours bracket the zero. A run
-* costs about a third of a CPU-minute; a 2 ns step and reltol 1e-3 moved the
-* residue by 0.01 nA against 1 ns and 1e-4, and the slope is about 3 nA per code.
-option reltol=1e-3
+* down, and the search stops once two neighbours bracket the zero. Past code
+* 0 or 15 the zero is extrapolated from the end pair. A 2 ns step at reltol
+* 3e-3 leaves the residue where 1 ns at 1e-4 puts it, but a 5 ns step does
+* not (design failure log, pilot bridge bench on the block's own nets).
+option reltol=3e-3
 let residue = vector(6)
 let span = 0*vector(2)
 let first = floor(rc_zero_code/3 + 0.5)
