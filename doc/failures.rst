@@ -459,3 +459,81 @@ plate by 0.59 fF outside the device, so every unit counts about 2 % large. To
 offset it, each Y runs beside the other half's bit-3 unit net (11 fF) and
 beside its own X (6.3 fF). The bridge then balances at 5.82, 0.343 and 13.79
 (1.19, 0.79 and 1.77 % at tt, ss_cold and ff_hot, signoff sim of 2026-12-21).
+
+Pilot bridge bench on the block's own nets
+------------------------------------------
+With the locked rows on the drawn integrator 1, pilot_bridge still read C1
+from a schematic trim bank and R_in from two 100 kOhm units that it placed
+beside the block, so bridge_balance judged the drawn bridge against schematic
+parts. The bench now measures both on integrator 1's own nets. R_in is the
+drop from VINP and VINN to the summing nodes over the current into the pins,
+at 10 Hz, where C_lp,in takes a negligible part of it. C1 is the current into
+the summing nodes, held at VCM, while XP and XN are driven in antiphase, so
+the coupling from each X to the other half's summing node counts as it does in
+the running integrator. The sources reach those nets through 1 F, which leaves
+the operating point alone, and the 1 F capacitors are altered to 1 aF before
+the transients run. The disabled bridge's load and leakage are read on the
+block's own bridge as well.
+
+On the schematic both ways give the same figures (200.026 kOhm, and 6.56 and
+9.92 pF at codes 0 and 15, crossings at ff_hot_low). The drawn R_in is 0.3 %
+higher, and the drawn bit 0 and bit 1 add about 250 fF per unit against
+224 fF, from the wiring of their unit nets, so at code 6 the drawn C1 is
+7.98 pF where the schematic bank has 7.90 pF. XP also couples 10 fF at code 0
+and 49 fF at code 15 to S1N, and the two halves' C1 differ by up to 40 fF (an
+AC-only copy of the bench at tt on the extracted block, 2026-12-21). The
+drawn block therefore balances nearer nominal than the old figures said
+(signoff sim of pilot_bridge on the extracted block, 2026-12-21):
+
+======= ============ ============ =============== =============== ========== ==========
+Corner  R_in before  R_in now     C1 before       C1 now          rc error   rc error
+        (kOhm)       (kOhm)       (code 0, 15)    (code 0, 15)    before     now
+======= ============ ============ =============== =============== ========== ==========
+tt      200.03       200.58       6.56, 9.92 pF   6.57, 9.93 pF   1.19 %     0.07 %
+ss_cold 220.01       220.63       7.21, 10.91 pF  7.22, 10.92 pF  0.79 %     0.40 %
+ff_hot  180.04       180.54       5.91, 8.93 pF   5.91, 8.94 pF   1.77 %     1.25 %
+======= ============ ============ =============== =============== ========== ==========
+
+Each run of the old bench took 9.0 to 11.2 CPU-minutes, and CI runs it seven
+times. The transients were the cost: six of 4.8 us at a 1 ns step and reltol
+1e-4 under gear. The bank, resistors and disabled bridge beside the block took
+about 40 % of that, since with the block's own nets and the old transients a
+run at tt took 390 CPU-seconds against 673, and balanced at 5.816 against
+5.817.
+
+The residue is close to linear in the code, so the bench now runs the
+transient only where the balance is. The first run is at the one of codes 0,
+3, 6, 9, 12 and 15 nearest the code where the measured R_in*C1 crosses
+nominal, and each further run one such step towards the zero, until two
+neighbours bracket it.
+Every corner needs two runs. Where the zero lies inside the range, the balance
+comes from the same interpolation as before. At tt, code 6, on the extracted
+block, a 2 ns step at reltol 3e-3 moved the residue by 0.010 nA from 1 ns at
+1e-4 (0.003 code at 3.2 nA per code), while a 5 ns step moved it by 0.13 nA
+(scratch runs of 2026-12-21), so the transients now run at 2 ns and 3e-3. The
+windows are unchanged (pilot bridge bench windows, above). The balance code
+and the ngspice CPU time of each run, old bench against new, were as follows
+(signoff sim of pilot_bridge, 2026-12-21, on a machine shared with other
+simulations):
+
+=========================== ========= ============ ============ ========== ==========
+Configuration and corner    View      Balance      Balance      CPU before CPU now
+                                      before       now          (s)        (s)
+=========================== ========= ============ ============ ========== ==========
+lucimo, tt                  extracted 5.817        5.813        673        79
+lucimo, ss_cold             extracted 0.343        0.336        554        71
+lucimo, ff_hot              extracted 13.788       13.785       541        81
+crossings, ff_hot_low       schematic 5.831        5.833        621        62
+crossings, ss_cold_bcs      schematic 15.355       15.638       562        76
+crossings, ff_hot_wcs       schematic -0.653       -0.347       555        60
+crossings, ss_hot_high      schematic 15.355       15.638       600        67
+=========================== ========= ============ ============ ========== ==========
+
+Where the residue has no zero between codes 0 and 15, the old bench took the
+zero of a line fitted through all six codes, and the new one extrapolates from
+the end pair. The residue bends by about 17 % over the range (9.75 nA per three
+codes at the low end and 8.08 nA at the high end, crossings at ss_cold_bcs),
+so the two differ by 0.28 code at ss_cold_bcs and ss_hot_high, which are the
+same run at 27 C and 1.2 V, and by 0.31 code at ff_hot_wcs. The balance code
+is clamped to 15 or 0 either way, so rc_error_pct does not change there.
+s1_span_mv and v1_span_mv now cover the two codes that run instead of six.
