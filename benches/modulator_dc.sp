@@ -1,6 +1,6 @@
 Lucimo modulator_dc: whole modulator on transistors with a DC input
 * The modulator starts from its DC-balanced voltages, settles 4 periods and is
-* read over 32. scripts/dc_error.py takes the bitstream and the loop filter's
+* read over 24. scripts/dc_error.py takes the bitstream and the loop filter's
 * states at every sampling edge, and corrects the triangular-window density by
 * the charge that the states still hold.
 
@@ -8,7 +8,7 @@ Lucimo modulator_dc: whole modulator on transistors with a DC input
 .param code=6
 .param fs=5e6
 .param settle=4
-.param periods=32
+.param periods=24
 .param tfirst=100.5n
 .param tstart={tfirst + settle/fs}
 .param tstop={tstart + periods/fs + 150n}

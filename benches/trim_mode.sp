@@ -1,11 +1,16 @@
-Lucimo trim_mode: whole modulator in trim mode over one pilot period
+Lucimo trim_mode: whole modulator in trim mode over the pilot's low half and its rising edge
+* The logic raises the pilot 128 periods after reset and lowers it 128 later.
+* The two sides of the bridge run in antiphase, so the high half and the falling
+* edge mirror the low half and the rising edge, and the run stops 20 periods
+* after the rising edge.
 
 .param xin=0
 .param code=6
 .param fs=5e6
 .param tfirst=100.5n
 .param tstart={tfirst + 10/fs}
-.param tstop={tstart + 256/fs + 150n}
+.param window=138
+.param tstop={tstart + window/fs + 150n}
 
 .param trst=80n
 .include benches/lucimo_harness.sp
@@ -18,6 +23,8 @@ CDEC VDD 0 1n
 
 VTS TSN 0 {tstart}
 RTS TSN 0 1meg
+VWIN WINN 0 {window}
+RWIN WINN 0 1meg
 
 .include benches/balanced_start.sp
 
@@ -27,14 +34,14 @@ RTS TSN 0 1meg
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7
-save v(dout) v(vcm) v(tsn) v(vsupply) v(xdut.pilot) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.s1p) v(xdut.s1n)
+save v(dout) v(vcm) v(tsn) v(winn) v(vsupply) v(xdut.pilot) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n) v(xdut.s1p) v(xdut.s1n)
 run
 
-* one pilot period from the sampling edge at tstart; DOUT is read mid-bit
+* the window from the sampling edge at tstart; DOUT is read mid-bit
 let t_start = v(tsn)[0]
-let t_end = t_start + 256*200e-9
+let t_end = t_start + v(winn)[0]*200e-9
 let t_bits = t_start + 100e-9
-let t_bits_end = t_bits + 256*200e-9
+let t_bits_end = t_end + 100e-9
 let v1d = abs(v(xdut.v1p) - v(xdut.v1n))
 let v1p = abs(v(xdut.v1p) - v(vcm))
 let v1n = abs(v(xdut.v1n) - v(vcm))

@@ -95,7 +95,7 @@ says so.
        time.
      - medium
      - DC-balanced start and a short record; no planted fault on
-       modulator_dc. The record is now 4 + 32 periods with the density
+       modulator_dc. The record is now 4 + 24 periods with the density
        corrected by the loop's conserved charge (G6).
      - The README gives the CPU time of one modulator_dc run, its time
        points, and the CPU time and duration of the whole CI run, with the
@@ -129,11 +129,11 @@ says so.
      - high
      - A defined start (servo and CMFB ties until reset, named switched
        capacitors and latch, rshunt), a longer step, a shorter record, one
-       set of code inverters in the core. The record is now 4 + 32 periods,
+       set of code inverters in the core. The record is now 4 + 24 periods,
        its triangular density corrected by the loop's conserved charge
        (G6).
      - scripts/dc_record.py (doc/dc_record.txt, model of the drawn loop):
-       the corrected 4 + 32 record resolves the DC error to 0.08 to 0.13 %FS
+       the corrected 4 + 24 record resolves the DC error to 0.10 to 0.15 %FS
        over 121 inputs at R·C = 0.81, 1 and 1.21, against 0.08 %FS for the
        old plain 16 + 176 record, both measured against a corrected run of
        12 000 periods. The README gives the CPU time of one run and of CI.

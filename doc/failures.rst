@@ -503,20 +503,22 @@ removed only 6 % of the points. The plain triangular window needed 176
 periods because what the loop filter still holds at its ends enters the
 estimate. scripts/dc_error.py now corrects the triangular density by the
 change of the loop's conserved charge across the window (the left
-eigenvector of the loop study's period map), so modulator_dc reads 32
-periods after 4. The DC record study resolves the DC error to 0.08 to 0.13
-%FS with the short record, against 0.08 %FS for the old one (model,
-doc/dc_record.txt). With trap and a 20 ns step under the guard, one run at
-tt costs 1.8 CPU-minutes instead of 2.3 with gear at 5 ns, and both gave the
-same corrected density within 1e-4 although their window densities differ
-by 0.015 (0.6744 and 0.6745, +0.5 FS, signoff sim on the drawn block).
+eigenvector of the loop study's period map), so modulator_dc reads 24
+periods after 4. The DC record study resolves the DC error to 0.10 to 0.15
+%FS with that record and 0.08 to 0.13 %FS with 32 periods, against 0.08 %FS
+for the old one (model, doc/dc_record.txt). With trap and a 20 ns step under
+the guard, a 32-period run at tt cost 1.8 CPU-minutes instead of 2.3 with
+gear at 5 ns, and both gave the same corrected density within 1e-4 although
+their window densities differ by 0.015 (0.6744 and 0.6745, +0.5 FS, signoff
+sim on the drawn block).
 A run of 528 periods after 4 (three times the old record, trap, tt +0.5 FS,
 signoff sim on the drawn block, 26 CPU-minutes) gives 0.2554 %FS over its
 whole length. Its sixteen 32-period windows, each corrected, lie 0.04 %FS
 above that on average with a spread of 0.10 %FS (0.21 at most), about what
 its three plain 176-period windows show (-0.12 to +0.10 %FS), while the
-plain 32-period windows are up to 7.5 %FS off. The 32-period record at the
-start of a run gives 0.1795 %FS, the old record gave 0.1763.
+plain 32-period windows are up to 7.5 %FS off. Its 24-period windows spread
+by 0.11 %FS (0.26 at most). The 32-period record at the start of a run gives
+0.1795 %FS, the old record gave 0.1763.
 Pilot bridge bench on the block's own nets
 ------------------------------------------
 With the locked rows on the drawn integrator 1, pilot_bridge still read C1

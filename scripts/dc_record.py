@@ -20,8 +20,8 @@ import loop_design as study  # noqa: E402
 from lucimo.density import corrected_density, triangular_weights  # noqa: E402
 from lucimo.lines import line_input  # noqa: E402
 
-# (settle, periods, corrected): the bench's record, a shorter one, and the plain window it replaced
-RECORDS = [(4, 32, True), (4, 24, True), (16, 176, False)]
+# (settle, periods, corrected): the bench's record, a longer one, and the plain window it replaced
+RECORDS = [(4, 24, True), (4, 32, True), (16, 176, False)]
 REFERENCE_SETTLE = 1000
 REFERENCE_PERIODS = 12000
 INPUTS_FS = np.linspace(-0.6, 0.6, 121)
