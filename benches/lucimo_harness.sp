@@ -45,11 +45,11 @@ RRST RSTS RSTN 1k
 * time-step guard for the comparator's regeneration
 * A long step across the StrongARM's regeneration can drive Newton to NaN in
 * the kit's OSDI models, which have no limiting, and ngspice 45 retries from
-* that NaN down to the minimum step. Corners every 100 ps on an isolated node,
-* from 0.1 to 1.5 ns after each sampling edge (100.5 ns and every 200 ns
-* after), keep the step short there.
-VSTEP STEPGUARD 0 pwl(100n 0 100.6n 1 100.7n 0 100.8n 1 100.9n 0 101.0n 1 101.1n 0 101.2n 1
-+ 101.3n 0 101.4n 1 101.5n 0 101.6n 1 101.7n 0 101.8n 1 101.9n 0 102.0n 1 300n 0) r=100n
+* that NaN down to the minimum step. Corners every 300 ps on an isolated node,
+* from 0.1 to 1.6 ns after each sampling edge (100.5 ns and every 200 ns
+* after), restart the step at a tenth of their spacing each time, so no step
+* there exceeds about 150 ps.
+VSTEP STEPGUARD 0 pwl(100n 0 100.6n 1 100.9n 0 101.2n 1 101.5n 0 101.8n 1 102.1n 0 300n 0) r=100n
 RSTEP STEPGUARD 0 1meg
 
 * trim code and trim mode, static

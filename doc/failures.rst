@@ -477,9 +477,15 @@ harness now puts a breakpoint every 100 ps on an isolated node from 0.1 to
 regeneration. With only that change, on the old clock and record, both runs
 finish: ss_cold +0.5 FS at 0.3325 %FS and 107.7 uW, and startup at tt with
 cm1 at 6.63 us and cm2 at 7.43 us, the figures that a copy of ngspice with a
-corrected retry gives (signoff sim on the drawn block, 2026-12-21). The guard
-costs 14 % more iterations (15 273 against 13 340 in a 14-period slice of
-modulator_dc at tt).
+corrected retry gives (signoff sim on the drawn block, 2026-12-21). That guard
+cost 14 % more iterations (15 273 against 13 340 in a 14-period slice of
+modulator_dc at tt), because ngspice restarts the step at a tenth of the
+spacing after every breakpoint and grows it by at most two a step. Six
+corners 300 ps apart, from 0.1 to 1.6 ns after the edge, still keep every
+step there under about 150 ps, and gave the same two runs exactly the same
+figures, at 5 % more iterations than no guard (10 659 against 10 105 in the
+slice, on the smooth clock below and trap, against 12 181 with the 100 ps
+train). The harness keeps the six corners.
 
 Clock breakpoints
 -----------------
