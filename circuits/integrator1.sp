@@ -18,11 +18,11 @@ XR A B VSS rppd w=1u l=36.30u b=11        $ Rz = 115.6 kOhm: tau_c = 0.925 us so
 
 * resonator feedback Rg from integrator 2, one half
 * Rg = 13.1 MOhm would take 50 000 squares, so it is a T: 1 M + 1 M with 89.9 k to VCM.
-.subckt rg_tee IN OUT VCM VSS
+.subckt rg_tee IN OUT VCM VSS wire_mid=60f
 XA IN MID VSS resistor_1m
 XB MID OUT VSS resistor_1m                $ its noise current is a tenth of R1's
 XS MID VCM VSS rppd w=1u l=33.81u b=9     $ 89.9 kOhm: 2 M + 1 M x 1 M / 89.9 k = 13.1 MOhm
-XW MID VSS cparasitic c=60f
+XW MID VSS cparasitic c={wire_mid}
 .ends rg_tee
 
 .subckt integrator1 VDD VSS VCM IBIAS VINP VINN VREFP VREFN
@@ -45,8 +45,8 @@ XRP LPP S1N VSS resistor_100k               $ R = 100 kOhm, tau = R C_lp,se = 2.
 XRN LPN S1P VSS resistor_100k
 
 * resonator feedback from integrator 2, cross-coupled for negative feedback
-XRGP V2P S1N VCM VSS rg_tee
-XRGN V2N S1P VCM VSS rg_tee
+XRGP V2P S1N VCM VSS rg_tee wire_mid=51f
+XRGN V2N S1P VCM VSS rg_tee wire_mid=66f
 
 * OTA1, summing nodes on the inverting side of each half
 * Its outputs O1P and O1N reach the network V1P and V1N only through the
@@ -54,8 +54,13 @@ XRGN V2N S1P VCM VSS rg_tee
 XOTA VDD VSS S1N S1P O1P O1N VCM IBIAS PHI1 PHI1B PHI2 PHI2B ota1
 
 * trimmed C1 and the compensating-zero resistor Rz
-XC1P S1P XP VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B trim_bank cnom=8p      $ 8 pF nominal: 6.56 pF fixed from A to B, 4 bits of 224 fF
+* C1 is 8 pF nominal: 6.56 pF fixed from A to B and 4 bits of 224 fF.
+* The banks' unit nets take their drawn loads here. A and B are S1P and XP
+* (S1N and XN), whose loads are written with the others below.
+XC1P S1P XP VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B trim_bank cnom=8p
++ wire_u0=107f wire_u1=137f wire_u2=176f wire_u3=228f wire_a=0 wire_b=0
 XC1N S1N XN VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B trim_bank cnom=8p
++ wire_u0=122f wire_u1=152f wire_u2=190f wire_u3=230f wire_a=0 wire_b=0
 XRZP XP V1P VSS resistor_rz
 XRZN XN V1N VSS resistor_rz
 
@@ -64,15 +69,45 @@ XRZN XN V1N VSS resistor_rz
 * bridge bench can read its current.
 XPB VDD VSS VCM PILOT TRIM_EN PHI1 PHI1B PHI2 PHI2B T0 T1 T2 T3 T0B T1B T2B T3B PBP PBN pilot_bridge
 
-* estimated wire loads
-XWS1P S1P VSS cparasitic c=30f
-XWS1N S1N VSS cparasitic c=30f
-XWLPP LPP VSS cparasitic c=40f
-XWLPN LPN VSS cparasitic c=40f
-XWAP AP VSS cparasitic c=40f
-XWAN AN VSS cparasitic c=40f
-XWXP XP VSS cparasitic c=20f
-XWXN XN VSS cparasitic c=20f
-XWV1P V1P VSS cparasitic c=40f
-XWV1N V1N VSS cparasitic c=40f
+* wire loads as drawn
+* Each load is the net's total wiring capacitance, couplings included and taken
+* to VSS, in Magic's extraction of the drawn block (make layout pex of
+* 2026-12-21). The leaf blocks carry their own nets' loads, the LP lines' among
+* the DAC's and O1P and O1N's among OTA1's. The supplies carry none, and the
+* wiring inside the resistor chains has no net here and is left out.
+XWS1P S1P VSS cparasitic c=408f
+XWS1N S1N VSS cparasitic c=418f
+XWAP AP VSS cparasitic c=164f
+XWAN AN VSS cparasitic c=163f
+XWXP XP VSS cparasitic c=195f
+XWXN XN VSS cparasitic c=215f
+XWV1P V1P VSS cparasitic c=2f
+XWV1N V1N VSS cparasitic c=2f
+XWV2P V2P VSS cparasitic c=1f
+XWV2N V2N VSS cparasitic c=1f
+XWINP VINP VSS cparasitic c=2f
+XWINN VINN VSS cparasitic c=2f
+XWVCM VCM VSS cparasitic c=383f
+XWREFP VREFP VSS cparasitic c=37f
+XWREFN VREFN VSS cparasitic c=36f
+
+* phases, pilot and code lines
+XWPHI1 PHI1 VSS cparasitic c=106f
+XWPHI1B PHI1B VSS cparasitic c=15f
+XWPHI2 PHI2 VSS cparasitic c=182f
+XWPHI2B PHI2B VSS cparasitic c=154f
+XWPHI1P PHI1P VSS cparasitic c=11f
+XWPHI1PB PHI1PB VSS cparasitic c=12f
+XWPHI1N PHI1N VSS cparasitic c=10f
+XWPHI1NB PHI1NB VSS cparasitic c=11f
+XWPILOT PILOT VSS cparasitic c=154f
+XWTEN TRIM_EN VSS cparasitic c=49f
+XWT0 T0 VSS cparasitic c=137f
+XWT1 T1 VSS cparasitic c=142f
+XWT2 T2 VSS cparasitic c=144f
+XWT3 T3 VSS cparasitic c=146f
+XWT0B T0B VSS cparasitic c=142f
+XWT1B T1B VSS cparasitic c=144f
+XWT2B T2B VSS cparasitic c=146f
+XWT3B T3B VSS cparasitic c=144f
 .ends integrator1

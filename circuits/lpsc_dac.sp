@@ -34,11 +34,11 @@ XCL2 LPN LPP cap_cmim w=45.95u l=45.95u
 XCL3 LPP LPN cap_cmim w=45.95u l=45.95u
 XCL4 LPN LPP cap_cmim w=45.95u l=45.95u
 
-* wire loads as drawn in integrator 1 (its reduced extraction): each top plate
-* has 80 fF, a quarter of it to its LP line, and all of it samples the reference
-* with C_s
+* wire loads as drawn in integrator 1 (Magic's extraction, make layout pex of
+* 2026-12-21), couplings included. Each top plate has 80 fF, about a third of
+* it to its LP line, and all of it samples the reference with C_s.
 XCW1 TOPP VSS cparasitic c=80f
 XCW2 TOPN VSS cparasitic c=80f
-XCW3 LPP VSS cparasitic c=110f
-XCW4 LPN VSS cparasitic c=110f
+XCW3 LPP VSS cparasitic c=164f
+XCW4 LPN VSS cparasitic c=166f
 .ends lpsc_dac

@@ -103,20 +103,30 @@ XS2NTP csn_top PHI2B OUTN VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p p
 XS2NBN csn_bot PHI2 vcm_sense VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
 XS2NBP csn_bot PHI2B vcm_sense VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 
-* wire loads
-XCW1 tail VSS cparasitic c=10f
-XCW2 gp VSS cparasitic c=5f
-XCW3 gn VSS cparasitic c=5f
-XCW4 OUTP VSS cparasitic c=10f
-XCW5 OUTN VSS cparasitic c=10f
-XCW6 vcm_sense VSS cparasitic c=5f
-XCW7 IBIAS VSS cparasitic c=10f
-XCW8 pbias VSS cparasitic c=5f
-XCW9 cmfb VSS cparasitic c=5f
-XCW10 etail VSS cparasitic c=2f
-XCW11 csp_top VSS cparasitic c=2f
-XCW12 csp_bot VSS cparasitic c=2f
-XCW13 csn_top VSS cparasitic c=2f
-XCW14 csn_bot VSS cparasitic c=2f
+* wire loads as drawn in integrator 1 (Magic's extraction, make layout pex of
+* 2026-12-21), couplings included and taken to VSS
+XCW1 tail VSS cparasitic c=138f
+XCW2 gp VSS cparasitic c=129f
+XCW3 gn VSS cparasitic c=129f
+XCW4 OUTP VSS cparasitic c=180f
+XCW5 OUTN VSS cparasitic c=179f
+XCW6 vcm_sense VSS cparasitic c=164f
+XCW7 IBIAS VSS cparasitic c=247f
+XCW8 pbias VSS cparasitic c=123f
+XCW9 cmfb VSS cparasitic c=121f
+XCW10 etail VSS cparasitic c=18f
+XCW11 csp_top VSS cparasitic c=77f
+XCW12 csp_bot VSS cparasitic c=76f
+XCW13 csn_top VSS cparasitic c=77f
+XCW14 csn_bot VSS cparasitic c=76f
+XCW15 ccp VSS cparasitic c=89f
+XCW16 ccn VSS cparasitic c=89f
+XCW17 ncasc VSS cparasitic c=98f
+XCW18 sinkp VSS cparasitic c=34f
+XCW19 sinkn VSS cparasitic c=36f
+XCW20 su VSS cparasitic c=97f
+XCW21 ea VSS cparasitic c=95f
+XCW22 eda VSS cparasitic c=14f
+XCW23 edb VSS cparasitic c=15f
 
 .ends ota1

@@ -34,6 +34,7 @@ XRBN DN VCM VSS rppd w=1u l=7.47u b=0
 * R_p*C_rep*f_s = 1.02, which puts the balance where R_in*C1*f_s is 0.995 of nominal.
 XRPP DP JP VSS rppd w=1u l=38.69u b=19
 XREPP YP XP VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B trim_bank cnom=1p
++ wire_u0=61f wire_u1=72f wire_u2=87f wire_u3=132f wire_a=0 wire_b=0
 XS1P XP PHI1 DP VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS2P XP PHI2 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS3P YP PHI1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -46,6 +47,7 @@ XENP OUTP TRIM_EN KP VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * N side, the same on the complement
 XRPN DN JN VSS rppd w=1u l=38.69u b=19
 XREPN YN XN VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B trim_bank cnom=1p
++ wire_u0=60f wire_u1=72f wire_u2=87f wire_u3=128f wire_a=0 wire_b=0
 XS1N XN PHI1 DN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS2N XN PHI2 VCM VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XS3N YN PHI1 VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -56,11 +58,25 @@ XENN OUTN TRIM_EN KN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * C_J, 1 pF between the lines, so 2 pF per side for the differential residue
 XCJA JP JN cap_cmim w=25.76u l=25.76u
 
-* wire loads
-XCW1 DP VSS cparasitic c=5f
-XCW2 DN VSS cparasitic c=5f
-XCW3 JP VSS cparasitic c=5f
-XCW4 JN VSS cparasitic c=5f
-XCW5 OUTP VSS cparasitic c=5f
-XCW6 OUTN VSS cparasitic c=5f
+* wire loads as drawn in integrator 1 (Magic's extraction, make layout pex of
+* 2026-12-21), couplings included
+* The replicas' Y and X plates carry them here, their unit nets in the bank
+* instances above. Couplings taken to VSS lose their sign, so these loads do
+* not hold the drawn bridge's balance, which depends on which plate each
+* replica net couples to.
+XCW1 DP VSS cparasitic c=129f
+XCW2 DN VSS cparasitic c=138f
+XCW3 JP VSS cparasitic c=162f
+XCW4 JN VSS cparasitic c=168f
+XCW5 OUTP VSS cparasitic c=12f
+XCW6 OUTN VSS cparasitic c=12f
+XCW7 PB VSS cparasitic c=161f
+XCW8 PAP VSS cparasitic c=120f
+XCW9 PAN VSS cparasitic c=130f
+XCW10 KP VSS cparasitic c=128f
+XCW11 KN VSS cparasitic c=107f
+XCW12 XP VSS cparasitic c=122f
+XCW13 XN VSS cparasitic c=101f
+XCW14 YP VSS cparasitic c=192f
+XCW15 YN VSS cparasitic c=186f
 .ends pilot_bridge

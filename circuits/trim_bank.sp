@@ -21,6 +21,7 @@ XP2 U EN A VDD sg13_lv_pmos w=0.3u l=0.4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1
 .ends trim_bank_bit
 
 .subckt trim_bank A B VDD VSS T0 T1 T2 T3 T0B T1B T2B T3B cnom=8p
++ wire_u0=2f wire_u1=4f wire_u2=8f wire_u3=16f wire_a=10f wire_b=10f
 .param cu = {0.028*cnom}
 .param cfix = {0.82*cnom}
 .param side = {(-0.16e-15 + sqrt(0.0256e-30 + 6e-15*cu))/3e-15*1e-6}
@@ -61,10 +62,12 @@ XC3G A U3 cap_cmim w={side} l={side}
 XC3H A U3 cap_cmim w={side} l={side}
 
 * wire loads
-XCW0 U0 VSS cparasitic c=2f
-XCW1 U1 VSS cparasitic c=4f
-XCW2 U2 VSS cparasitic c=8f
-XCW3 U3 VSS cparasitic c=16f
-XCWA A VSS cparasitic c=10f
-XCWB B VSS cparasitic c=10f
+* The defaults are estimates, kept for integrator 2 and the bench replicas.
+* Integrator 1 and its pilot bridge pass their drawn loads.
+XCW0 U0 VSS cparasitic c={wire_u0}
+XCW1 U1 VSS cparasitic c={wire_u1}
+XCW2 U2 VSS cparasitic c={wire_u2}
+XCW3 U3 VSS cparasitic c={wire_u3}
+XCWA A VSS cparasitic c={wire_a}
+XCWB B VSS cparasitic c={wire_b}
 .ends trim_bank
