@@ -77,15 +77,18 @@ RSTEP STEPGUARD 0 1meg
 
 * low common-mode start
 * The .ic holds these nodes for the operating point only. The sense nodes start at
-* 0 V, which leaves the sense capacitors empty with the outputs at 0 V. OTA1's sense
-* node is XI1.XOTA.VCM_SENSE in the schematic and XI1.XOTA_VCM_SENSE in the drawn
-* block's extraction. Both are named, and ngspice ignores the one that the netlist
-* lacks with a warning.
+* 0 V, which leaves the sense capacitors empty with the outputs at 0 V.
 .ic v(v1p)=0 v(v1n)=0 v(s1p)=0 v(s1n)=0 v(v2p)=0 v(v2n)=0 v(xi2.s2p)=0 v(xi2.s2n)=0
-+ v(xi1.xota.vcm_sense)=0 v(xi1.xota_vcm_sense)=0 v(xi2.xota.vcm_sense)=0
-+ v(xcmp.qi)=0 v(xcmp.qbi)={vdd}
++ v(xi2.xota.vcm_sense)=0 v(xcmp.qi)=0 v(xcmp.qbi)={vdd}
 
-.option method=gear reltol=1e-3 chgtol=1e-13
+* OTA1's sense node is XI1.XOTA.VCM_SENSE in the schematic and XI1.XOTA_VCM_SENSE
+* in the drawn block's extraction, and an .ic on the name that the netlist lacks
+* voids the run. Both names are pulled to 0 V for the first nanosecond instead.
+* The missing one becomes a node of its own, which rshunt keeps defined after.
+BLOW XI1.XOTA.VCM_SENSE 0 i=v(XI1.XOTA.VCM_SENSE)*(time < 1n ? 1m : 0)
+BLOWD XI1.XOTA_VCM_SENSE 0 i=v(XI1.XOTA_VCM_SENSE)*(time < 1n ? 1m : 0)
+
+.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
 .tran 1n {tend} 0 5n
 .control
 save v(v1p) v(v1n) v(v2p) v(v2n) v(vcm)

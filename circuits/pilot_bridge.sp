@@ -59,11 +59,11 @@ XENN OUTN TRIM_EN KN VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XCJA JP JN cap_cmim w=25.76u l=25.76u
 
 * wire loads as drawn in integrator 1 (Magic's extraction, make layout pex of
-* 2026-12-21), couplings included
-* The replicas' Y and X plates carry them here, their unit nets in the bank
-* instances above. Couplings taken to VSS lose their sign, so these loads do
-* not hold the drawn bridge's balance, which depends on which plate each
-* replica net couples to.
+* 2026-12-21), couplings included and taken to VSS
+* The replicas' X and Y plates carry theirs here and their unit nets in the bank
+* instances above. The drawn bridge's balance depends on which replica net each
+* coupling reaches, which a load to VSS cannot show, so the extracted block
+* stays the reference for it.
 XCW1 DP VSS cparasitic c=129f
 XCW2 DN VSS cparasitic c=138f
 XCW3 JP VSS cparasitic c=162f

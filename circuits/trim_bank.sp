@@ -62,8 +62,8 @@ XC3G A U3 cap_cmim w={side} l={side}
 XC3H A U3 cap_cmim w={side} l={side}
 
 * wire loads
-* The defaults are estimates, kept for integrator 2 and the bench replicas.
-* Integrator 1 and its pilot bridge pass their drawn loads.
+* The defaults are estimates, for integrator 2 and the benches that measure a
+* bank alone. Integrator 1 and its pilot bridge pass the drawn block's loads.
 XCW0 U0 VSS cparasitic c={wire_u0}
 XCW1 U1 VSS cparasitic c={wire_u1}
 XCW2 U2 VSS cparasitic c={wire_u2}
