@@ -459,3 +459,36 @@ plate by 0.59 fF outside the device, so every unit counts about 2 % large. To
 offset it, each Y runs beside the other half's bit-3 unit net (11 fF) and
 beside its own X (6.3 fF). The bridge then balances at 5.82, 0.343 and 13.79
 (1.19, 0.79 and 1.77 % at tt, ss_cold and ff_hot, signoff sim of 2026-12-21).
+
+Schematic wire loads and the low common-mode state
+--------------------------------------------------
+Integrator 1's schematic carried estimated wire loads of 30 fF on each summing
+node and 5 fF on OTA1's vcm_sense, where Magic's extraction of the drawn block
+has 408 and 418 fF and 164 fF. The crossings and the block benches, which run
+the schematic, so judged OTA1 on far lighter loads than drawn: ota1_loop gave
+81.7 degrees and a 4.2 MHz crossover at ff_hot on the schematic, against 72.3
+degrees and 2.8 MHz on the extracted block. Every net of integrator 1 and of
+the leaf blocks inside it now carries its total wiring capacitance from that
+extraction, couplings taken to VSS. The schematic then gives 70.8, 68.0, 78.1
+and 73.4 degrees at tt, ss_cold, ss_hot and ff_hot, against 69.4, 65.3, 77.5
+and 72.3 on the extracted block (ota1_loop, signoff sim of 2026-12-21), where
+it gave 71.2, 61.1, 82.8 and 81.7 with the estimates. In the crossings OTA1's
+margin is now 69.3 to 75.6 degrees (70.3 to 83.8 before), and the bridge
+balances at the same codes.
+
+ota_recover had rebuilt both integrators from parts, without the Rg tee, C_s,
+C_lp and the pilot bridge, and held the comparator in reset. It now runs the
+real integrators with the drawn integrator 1, clocked through the gate
+buffers, the comparator strobed and the DAC steered by a balanced pattern.
+Both OTAs leave the low state within about 1 us at tt, ss_cold and ff_hot,
+overshoot, and then settle into the 10 mV window. At ss_cold OTA2's output
+common mode rings with a period of about 1 us and decays slowly (60 mV at
+5 us, 30 mV at 9 us), so it stays in the window only from 11.7 us, and the row
+ota_recovery (at most 10 us) is missed there (ota_recover on the extracted
+integrator 1, signoff sim of 2026-12-21). The other corners give 8.1 us at tt,
+6.3 us at ss_hot and 4.9 us at ff_hot. With the comparator held in reset the
+ss_cold run gives 11.7 us, and with the DAC idle 9.7 us (scratch copies of
+the bench, same view and date), so neither drives the ringing. OTA2's common
+mode is also what leaves cmfb2_startup unmet at ss_cold (OTA2's common mode at
+ss_cold, above). The fix belongs in OTA2 and is not made here, so the row
+stays a miss.
