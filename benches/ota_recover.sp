@@ -2,7 +2,7 @@ Lucimo ota_recover: both integrators from the low common-mode state, clocked as 
 * Both OTAs start with their outputs and summing nodes at 0 V, the state that the
 * integrator capacitors can hold when both outputs fall together. recover1_us and
 * recover2_us run from t = 0 until the output common mode stays within 10 mV of VCM
-* (the run length if it never does); recover_us is the longer of the two.
+* (the run length if it never does). recover_us is the longer of the two.
 
 .param code=6
 .param tend=12u
@@ -34,7 +34,7 @@ RINN VINS VINN 100
 
 * phases as the clock generator times them, with 100 ps edges
 * The sampling edges fall at 50 ns + k*200 ns, so the run starts in phi2 with
-* the strobe low. Pilot and trim mode are off.
+* the strobe low.
 VSTB LSTB 0 pulse(0 {vdd} 50n 100p 100p 24.9n 200n)
 VPHI1 LPHI1 0 pulse(0 {vdd} 100n 100p 100p 49.9n 200n)
 VPHI2 LPHI2 0 pulse({vdd} 0 75n 100p 100p 99.9n 200n)
@@ -42,12 +42,15 @@ VPHI2 LPHI2 0 pulse({vdd} 0 75n 100p 100p 99.9n 200n)
 * DAC steering, the fixed pattern one, zero, zero, one
 * The loop is open here, so the bits cannot follow the integrators. This pattern's
 * running sum averages to zero, which keeps integrator 1's differential output
-* centred, where a one and a zero in turn leave it a DC step that integrator 2
-* ramps on (0.7 V differential after 6 us at tt).
+* centred. A one and a zero in turn leave it a DC step that integrator 2 ramps on
+* (0.7 V differential after 6 us, scratch run at tt on the extracted integrator 1,
+* 2026-12-21).
 VPHI1P LPHI1P 0 pwl(0 0 100n 0 100.1n {vdd} 150n {vdd} 150.1n 0
 + 700n 0 700.1n {vdd} 750n {vdd} 750.1n 0 800n 0) r=0
 VPHI1N LPHI1N 0 pwl(0 0 300n 0 300.1n {vdd} 350n {vdd} 350.1n 0
 + 500n 0 500.1n {vdd} 550n {vdd} 550.1n 0 800n 0) r=0
+
+* pilot and trim mode off
 VPIL PILOT 0 0
 VTEN TEN 0 0
 
