@@ -602,3 +602,36 @@ so the two differ by 0.28 code at ss_cold_bcs and ss_hot_high, which are the
 same run at 27 C and 1.2 V, and by 0.31 code at ff_hot_wcs. The balance code
 is clamped to 15 or 0 either way, so rc_error_pct does not change there.
 s1_span_mv and v1_span_mv now cover the two codes that run instead of six.
+
+Schematic wire loads and the low common-mode state
+--------------------------------------------------
+Integrator 1's schematic carried estimated wire loads of 30 fF on each summing
+node and 5 fF on OTA1's vcm_sense, where Magic's extraction of the drawn block
+has 408 and 418 fF and 164 fF. The crossings and the block benches, which run
+the schematic, so judged OTA1 on far lighter loads than drawn: ota1_loop gave
+81.7 degrees and a 4.2 MHz crossover at ff_hot on the schematic, against 72.3
+degrees and 2.8 MHz on the extracted block. Every net of integrator 1 and of
+the leaf blocks inside it now carries its total wiring capacitance from that
+extraction, couplings taken to VSS. The schematic then gives 70.8, 68.0, 78.1
+and 73.4 degrees at tt, ss_cold, ss_hot and ff_hot, against 69.4, 65.3, 77.5
+and 72.3 on the extracted block (ota1_loop, signoff sim of 2026-12-21), where
+it gave 71.2, 61.1, 82.8 and 81.7 with the estimates. In the crossings OTA1's
+margin is now 69.3 to 75.6 degrees (70.3 to 83.8 before), and the bridge
+balances at the same codes.
+
+ota_recover had rebuilt both integrators from parts, without the Rg tee, C_s,
+C_lp and the pilot bridge, and held the comparator in reset. It now runs the
+real integrators with the drawn integrator 1, clocked through the gate
+buffers, the comparator strobed and the DAC steered by a balanced pattern.
+Both OTAs leave the low state within about 1 us at tt, ss_cold and ff_hot,
+overshoot, and then settle into the 10 mV window. At ss_cold OTA2's output
+common mode rings with a period of about 1 us and decays slowly (60 mV at
+5 us, 30 mV at 9 us), so it stays in the window only from 11.7 us, and the row
+ota_recovery (at most 10 us) is missed there (ota_recover on the extracted
+integrator 1, signoff sim of 2026-12-21). The other corners give 8.1 us at tt,
+6.3 us at ss_hot and 4.9 us at ff_hot. With the comparator held in reset the
+ss_cold run gives 11.7 us, and with the DAC idle 9.7 us (scratch copies of
+the bench, same view and date), so neither drives the ringing. OTA2's common
+mode is also what leaves cmfb2_startup unmet at ss_cold (OTA2's common mode at
+ss_cold, above). The fix belongs in OTA2 and is not made here, so the row
+stays a miss.
