@@ -74,8 +74,7 @@ XBQ CMPQI CMPQ VDD 0 sg13g2_buf_1
 XBQB CMPQBI CMPQB VDD 0 sg13g2_buf_1
 
 * time-step guard for the comparator's regeneration, as in the whole-modulator harness
-VSTEP STEPGUARD 0 pwl(50n 0 50.1n 1 50.2n 0 50.3n 1 50.4n 0 50.5n 1 50.6n 0 50.7n 1
-+ 50.8n 0 50.9n 1 51.0n 0 51.1n 1 51.2n 0 51.3n 1 51.4n 0 51.5n 1 250n 0) r=50n
+VSTEP STEPGUARD 0 pwl(50n 0 50.1n 1 50.4n 0 50.7n 1 51.0n 0 51.3n 1 51.6n 0 250n 0) r=50n
 RSTEP STEPGUARD 0 1meg
 
 * low common-mode start
@@ -91,8 +90,8 @@ RSTEP STEPGUARD 0 1meg
 BLOW XI1.XOTA.VCM_SENSE 0 i=v(XI1.XOTA.VCM_SENSE)*(time < 1n ? 1m : 0)
 BLOWD XI1.XOTA_VCM_SENSE 0 i=v(XI1.XOTA_VCM_SENSE)*(time < 1n ? 1m : 0)
 
-.option method=gear reltol=1e-3 chgtol=1e-13 rshunt=1e12
-.tran 1n {tend} 0 5n
+.option method=trap reltol=1e-3 chgtol=1e-13 rshunt=1e12
+.tran 1n {tend} 0 20n
 .control
 save v(v1p) v(v1n) v(v2p) v(v2n) v(vcm)
 run
