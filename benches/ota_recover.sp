@@ -91,7 +91,7 @@ BLOW XI1.XOTA.VCM_SENSE 0 i=v(XI1.XOTA.VCM_SENSE)*(time < 1n ? 1m : 0)
 BLOWD XI1.XOTA_VCM_SENSE 0 i=v(XI1.XOTA_VCM_SENSE)*(time < 1n ? 1m : 0)
 
 .option method=trap reltol=1e-3 chgtol=1e-13 rshunt=1e12
-.tran 1n {tend} 0 20n
+.tran 1n {tend} 0 5n
 .control
 save v(v1p) v(v1n) v(v2p) v(v2n) v(vcm)
 run

@@ -22,8 +22,10 @@ RTE TENDN 0 1meg
 * run cost half as much CPU again, and both output common modes kept the same
 * envelope within 3 mV; only the bitstream moved, and with it the last time the
 * ripple grazed the 10 mV window (cm1 10.63 against 10.43 us).
+* A 20 ns maximum step put OTA1's output common mode at ss_cold 3 mV higher
+* than 5 ns does, enough to move cm1 from 10 to 25 us, so the step stays short.
 .option method=trap reltol=1e-3 chgtol=1e-13
-.tran 1n {tend} 0 20n uic
+.tran 1n {tend} 0 5n uic
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7

@@ -30,7 +30,7 @@ RWIN WINN 0 1meg
 
 * rshunt (1 TOhm, 0.5 pA at VCM) lets the operating point converge at ss_cold.
 .option method=trap reltol=1e-3 chgtol=1e-13 rshunt=1e12
-.tran 1n {tstop} 0 20n
+.tran 1n {tstop} 0 5n
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7

@@ -205,3 +205,97 @@ says so.
      - Each make target installs the Python packages it needs; make
        modulator succeeds when its own rows have figures.
      - .ci/run on a clean clone calls make check.
+   * - G1
+     - modulator_dc at ss_cold +0.5 FS and startup at tt stopped with
+       'timestep too small': a 311 ps step across the latch's regeneration
+       diverged to NaN, and ngspice 45 retries from that NaN.
+     - high
+     - The whole-modulator harness (and ota_recover) put breakpoints on an
+       isolated node from 0.1 to 1.6 ns after each sampling edge, six
+       corners 300 ps apart, so no step there exceeds about 150 ps.
+     - On the old clock and record the guard alone finished both runs with
+       the figures of a copy of ngspice whose retry is corrected (0.3325 %FS
+       and 107.7 uW; cm1 6.63 us, cm2 7.43 us), with six corners as with
+       fifteen. Every modulator_dc, startup and trim_mode run of the CI run
+       finishes (README). The design failure log keeps the trace.
+   * - G2
+     - OTA2's output common mode follows its differential swing by 20 to
+       30 mV; cmfb2_startup at ss_cold is over 25 us.
+     - high
+     - G2_FIX
+     - G2_COVER
+   * - G3
+     - The schematic's wire loads were 14 to 33 times lighter than the
+       drawn ones (30 fF against 421 fF on the summing nodes, 5 fF against
+       163 fF on OTA1's vcm_sense), so the crossings judged OTA1 on light
+       loads.
+     - medium
+     - Every wire load of integrator 1's schematic, its leaf blocks'
+       included, is the net's total wiring capacitance in Magic's
+       extraction of the drawn block; leaves used elsewhere take integrator
+       1's loads as parameters.
+     - The crossings rerun on the schematic with the drawn loads: OTA1's
+       phase margin 69.3 to 75.6 degrees, its common-mode error 0.30 to
+       1.03 mV (README). OTA1's loop on the schematic now gives 70.8, 68.0,
+       78.1 and 73.4 degrees at tt, ss_cold, ss_hot and ff_hot against
+       69.4, 65.3, 77.5 and 72.3 on the extraction.
+   * - G4
+     - ota_recover rebuilt the integrators without the Rg tee, C_s, C_lp
+       and the bridge, and no row read it.
+     - medium
+     - ota_recover instantiates integrator1 (its extraction in the locked
+       rows' configuration), integrator2 and the comparator, clocked
+       through the gate buffers, with the DAC steered by a balanced
+       pattern.
+     - G4_COVER
+   * - G5
+     - The design review said F1's record was corrected by the loop-filter
+       state, which the code did not do, and bridge_balance on the drawn
+       block read C1 and R_in from schematic parts.
+     - low
+     - scripts/dc_error.py corrects the triangular density by the loop's
+       conserved charge (lucimo/density.py, with tests), and pilot_bridge
+       measures C1 and R_in on the instantiated block's own nets.
+     - modulator_dc at tt +0.5 FS with 528 periods (outside CI): 0.2554
+       %FS over the whole record; its 24-period windows spread by 0.11 %FS
+       and its 32-period windows by 0.10, about what its plain 176-period
+       windows show (design failure log). bridge_balance on the block's
+       own nets: BRIDGE_FIGS.
+   * - G6
+     - CI took 57 minutes and 363 CPU-minutes on an idle 8-core 2.0 GHz
+       machine; one modulator_dc run took about 10 CPU-minutes and the
+       bridge bench 11.5.
+     - high
+     - The corrected 4 + 24 period record, trap with a 20 ns step, a smooth
+       bench clock without breakpoints, a six-corner step guard, a bridge
+       bench that runs its transient only at the two codes around the
+       balance, trim_mode over half a pilot period, and the configurations
+       run one after another on every core.
+     - G6_COVER
+   * - H1
+     - 82 % of each C1 (the fixed part) is two plates outside the
+       common-centroid array, with no dummies.
+     - high (specification)
+     - Not fixed yet: the fixed parts go into the array with the trim units
+       and the replica when integrator 1 is redrawn.
+     - None yet (signoff/pending).
+   * - H2
+     - The resistor pairs are mirrored, not interleaved, and S1N couples
+       38.5 fF to the P half's C1 units against 3.6 fF the other way.
+     - medium
+     - Not fixed yet: interleaved pairs, and bit and plate nets routed away
+       from the other half, in the redrawn block.
+     - None yet (signoff/pending).
+   * - H3
+     - Integrator 1 fills 0.643 mm² with 0.072 mm² of devices.
+     - medium
+     - Not fixed yet: at most 0.30 mm² with the same rules in the redrawn
+       block.
+     - None yet; signoff/integrator1.toml's area goal is still 0.65 mm².
+   * - H4
+     - layout/reduce_pex.py grounds every coupling under 1 fF, including
+       the CMFB plates' 1.9 to 2.7 fF to the phases.
+     - low
+     - Not fixed yet: keep couplings from switching nets to high-impedance
+       nets, and read the layout notes from Magic's extraction.
+     - None yet (signoff/pending).

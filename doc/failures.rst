@@ -635,3 +635,17 @@ the bench, same view and date), so neither drives the ringing. OTA2's common
 mode is also what leaves cmfb2_startup unmet at ss_cold (OTA2's common mode at
 ss_cold, above). The fix belongs in OTA2 and is not made here, so the row
 stays a miss.
+
+Maximum step and OTA1's common mode
+-----------------------------------
+With trap and a 20 ns maximum step, the startup run at ss_cold kept OTA1's
+output common mode 6.5 to 7.5 mV above VCM on average from 11 us on, with
+ripple up to 10.4 mV, so cmfb1_startup read 24.87 us (make check on a clean
+clone, 2026-12-21). The same run with a 5 ns step averages 2.5 to 4.9 mV,
+peaks at 9.3 mV and settles at 10.05 us. The common mode rests on the CMFB's
+switched capacitors and on the differential pattern, which the longer step
+resolves worse. startup, ota_recover and trim_mode therefore keep the 5 ns
+step. modulator_dc keeps 20 ns, because its density rests on conserved
+charge (whole-modulator record cost, above). OTA1's common mode at ss_cold
+still peaks within 1 mV of the window, which leaves cmfb1_startup with
+little margin there.
