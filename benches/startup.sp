@@ -19,9 +19,9 @@ RTE TENDN 0 1meg
 
 * chgtol puts a floor of reltol*chgtol = 0.1 fC (1 mV on 100 fF) under each
 * capacitor's truncation-error tolerance. With the default of 1e-14 the ff_hot
-* run cost half as much CPU again, and both output common modes kept the same
-* envelope within 3 mV; only the bitstream moved, and with it the last time the
-* ripple grazed the 10 mV window (cm1 10.63 against 10.43 us).
+* run cost 18 % more CPU and both output common modes kept the same envelope
+* within 2 mV. cm1 stayed at 10.63 us, while cm2, whose ripple grazes the 10 mV
+* window there, moved from 24.81 to 12.03 us with the bitstream.
 * A 20 ns maximum step put OTA1's output common mode at ss_cold 3 mV higher
 * than 5 ns does, enough to move cm1 from 10 to 25 us, so the step stays short.
 .option method=trap reltol=1e-3 chgtol=1e-13
