@@ -108,8 +108,9 @@ says so.
      - A transistor-level bench of the bridge at 27 C for each process corner.
      - benches/pilot_bridge.sp drives the real bridge into the real
        integrator 1 and gives the project's bridge_balance row at 27 C on tt,
-       ss and ff (0.79 to 1.77 %) and in the crossings (0.51 to 1.19 %), with
-       the residue's sign. Feeding the residue per code into the model waits
+       ss and ff, with C1 and R_in measured on the drawn block's own nets,
+       and the crossings' bridge row on the schematic (README), with the
+       residue's sign. Feeding the residue per code into the model waits
        for the model (signoff/pending).
    * - P2
      - Trim units switched off to VCM hang on OTA1's summing node and cost

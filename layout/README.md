@@ -298,6 +298,11 @@ The pilot bridge bench (benches/pilot_bridge.sp) on the drawn block:
 | ss_cold | 0.343 | 0 | 0.79 % | 0.23 | 0.24 | 0.79 % |
 | ff_hot | 13.79 | 14 | 1.77 % | 14.78 | 14.20 | 1.77 % |
 
+The bench then read C1 and R_in from schematic parts beside the block. It now
+measures them on the drawn block's own nets, which gives bridge_balance 0.07,
+0.40 and 1.25 % at tt, ss_cold and ff_hot, at the same codes (signoff sim of
+pilot_bridge, 2026-12-21).
+
 The drawn bridge now spans 13.4 codes from ss_cold to ff_hot. The balance
 sits 0.16 code below the point where ss_cold would round to code 1 (2.6 %),
 0.29 code above the point where ff_hot would round to code 13 (4.0 %) and
