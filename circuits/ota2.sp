@@ -57,40 +57,42 @@ XRCN gn ccn VSS rppd w=1u l=77u b=0
 XCCP ccp OUTP cap_cmim w=23u l=23u
 XCCN ccn OUTN cap_cmim w=23u l=23u
 
-* CMFB sense capacitors, 200 fF
-XCMP OUTP vcm_sense cap_cmim w=11.55u l=11.55u
-XCMN OUTN vcm_sense cap_cmim w=11.55u l=11.55u
+* CMFB sense capacitors, 300 fF
+* The gate loads on vcm_sense take a share of the sensed common mode. With 200 fF that share
+* let the outputs wander at ss_cold while the loop held vcm_sense.
+XCMP OUTP vcm_sense cap_cmim w=14.14u l=14.14u
+XCMN OUTN vcm_sense cap_cmim w=14.14u l=14.14u
 
 * CMFB switched capacitors, 100 fF, reset to VCM on phi1
-XCSP csp_top csp_bot cap_cmim w=8.16u l=8.16u
-XCSN csn_top csn_bot cap_cmim w=8.16u l=8.16u
+* Both share one bottom plate, so the differential charge that moves when their top plates
+* meet the outputs circulates between them and never crosses a bottom-plate gate. With a
+* bottom plate each, that charge crossed two slow gates whose conductance at ss, 1.08 V and
+* -40 C depends on the plate voltage, and part of the output swing reached vcm_sense as
+* common mode.
+XCSP csp_top cs_bot cap_cmim w=8.16u l=8.16u
+XCSN csn_top cs_bot cap_cmim w=8.16u l=8.16u
 
 * transmission gates, phi1 to VCM
 * The top-plate gates are ten times minimum. At ss, 1.08 V and -40 C a minimum gate near
-* mid-rail is 0.4 to 1.3 MOhm, so the capacitor would not reset within the phase, and the
-* gate's conductance, which differs between the two outputs as they swing apart, turns the
-* differential signal into a common-mode error of over 10 mV in the running modulator.
-* The bottom-plate gates stay minimum. The charge they inject on opening reaches vcm_sense
-* in the next phi2, and at ten times minimum it moves the output common mode by 2 to 12 mV.
+* mid-rail is 0.4 to 1.3 MOhm, so the capacitor would not reset within the phase.
+* The shared bottom-plate gate is twice minimum, as the two minimum gates it replaces. The
+* charge it injects on opening reaches vcm_sense in the next phi2, so it is kept small. At
+* ten times minimum for each capacitor it moved the output common mode by 2 to 12 mV.
 XS1PTN csp_top PHI1 VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
 XS1PTP csp_top PHI1B VCM VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
-XS1PBN csp_bot PHI1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XS1PBP csp_bot PHI1B VCM VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XS1NTN csn_top PHI1 VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
 XS1NTP csn_top PHI1B VCM VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
-XS1NBN csn_bot PHI1 VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XS1NBP csn_bot PHI1B VCM VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XS1BN cs_bot PHI1 VCM VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XS1BP cs_bot PHI1B VCM VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
 
 * transmission gates, phi2 across the sense capacitors
-* ten times minimum on the output side and minimum on vcm_sense, as for phi1
+* sized as for phi1
 XS2PTN csp_top PHI2 OUTP VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
 XS2PTP csp_top PHI2B OUTP VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
-XS2PBN csp_bot PHI2 vcm_sense VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XS2PBP csp_bot PHI2B vcm_sense VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
 XS2NTN csn_top PHI2 OUTN VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.7u pd=3.7u
 XS2NTP csn_top PHI2B OUTN VDD sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.7u pd=6.7u
-XS2NBN csn_bot PHI2 vcm_sense VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.05p ad=0.05p ps=1u pd=1u
-XS2NBP csn_bot PHI2B vcm_sense VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XS2BN cs_bot PHI2 vcm_sense VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.1p ad=0.1p ps=1.3u pd=1.3u
+XS2BP cs_bot PHI2B vcm_sense VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.9u pd=1.9u
 
 * wire loads
 XCW1 tail VSS cparasitic c=10f
@@ -104,8 +106,7 @@ XCW8 pbias VSS cparasitic c=5f
 XCW9 cmfb VSS cparasitic c=5f
 XCW10 etail VSS cparasitic c=2f
 XCW11 csp_top VSS cparasitic c=2f
-XCW12 csp_bot VSS cparasitic c=2f
-XCW13 csn_top VSS cparasitic c=2f
-XCW14 csn_bot VSS cparasitic c=2f
+XCW12 csn_top VSS cparasitic c=2f
+XCW13 cs_bot VSS cparasitic c=4f
 
 .ends ota2
