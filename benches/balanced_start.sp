@@ -18,6 +18,5 @@ BCM2 xdut.v2p xdut.xi2.xota.vcm_sense i=(v(xdut.v2p)/2 + v(xdut.v2n)/2 - v(xdut.
 * the latch regenerates, so the operating point needs them named.
 .ic v(xdut.xi1.xota_csp_top)=0.5 v(xdut.xi1.xota_csp_bot)=0.5
 + v(xdut.xi1.xota_csn_top)=0.5 v(xdut.xi1.xota_csn_bot)=0.5
-+ v(xdut.xi2.xota.csp_top)=0.5 v(xdut.xi2.xota.csp_bot)=0.5
-+ v(xdut.xi2.xota.csn_top)=0.5 v(xdut.xi2.xota.csn_bot)=0.5
++ v(xdut.xi2.xota.csp_top)=0.5 v(xdut.xi2.xota.csn_top)=0.5 v(xdut.xi2.xota.cs_bot)=0.5
 + v(xdut.xcmp.qi)=0 v(xdut.xcmp.qbi)={vdd}

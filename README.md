@@ -40,80 +40,49 @@ III. One 4-bit code trims both integrators' RC products.
 The configuration of the locked rows simulates integrator 1 as the reduced
 extraction of its drawn block and every other block as its schematic
 (transistors with junction areas and estimated wire loads). Every figure below
-comes from the CI run of commit 43346f9 (2026-12-21) on a clean clone
-(`signoff run` of signoff/lucimo.toml, signoff/crossings.toml and
-signoff/integrator1.toml). Ranges span the three DC inputs, or the five
+comes from RUN_NAME (`signoff run` of signoff/lucimo.toml, signoff/crossings.toml
+and signoff/integrator1.toml). Ranges span the three DC inputs, or the five
 mismatch samples at +0.5 and -0.5 FS. Rows that are not met, and the rows of
 the model and the logic that are not built yet, are listed with their reasons
 in signoff/pending.
 
-| Row (limit) | tt | ss_cold | ss_hot | ff_hot | mismatch, tt |
-|---|---|---|---|---|---|
-| ones_density_tt, ones_density (≤ 2 %FS) | 0.04 to 0.18 | 0.00 to 0.29; +0.5 FS no figure | 0.00 to 0.34 | 0.17 to 0.60 | 0.01 to 0.41 |
-| power (≤ 200 µW) | 140.2 | — | — | — | — |
-| ota1_phase_margin (≥ 55°) | 69.4 | 65.3 | 77.5 | 72.3 | — |
-| ota2_phase_margin (≥ 55°) | 88.0 | 95.7 | 90.8 | 80.5 | — |
-| cmfb1_startup (≤ 20 µs) | no figure | 11.7 | 9.4 | 9.0 | — |
-| cmfb2_startup (≤ 20 µs) | no figure | over 25 | 10.6 | 11.0 | — |
-| input_noise (≤ 60 µVrms), an estimate | — | — | 45.5 | — | — |
-| integrator_rc (≤ 4 %), schematic bank | 1.22 | 1.81 | 1.28 | 2.61 | — |
-| bridge_balance, our own (≤ 2 %), at 27 C | 1.19 | 0.79 | — | 1.77 | — |
-| trim_mode_swing, our own (≤ 250 mV) | 141 | — | — | — | — |
+RESULTS_TABLE
 
 The DC error is judged against the charge-balance line of the corner's R and
 C_s, and the distance from the specification's 1/(R·C_s·f_s) line is printed
-beside it (design review, R7).
-
-Before the locked rows moved to the drawn block, the same rows with integrator
-1 on its schematic gave the following (CI run of 2026-12-21, commit 486ba0f).
-There, the ss_cold runs at ±0.5 FS and one mismatch sample stopped on the time
-step (design failure log).
-
-| Row (limit), integrator 1 on its schematic | tt | ss_cold | ss_hot | ff_hot | mismatch, tt |
-|---|---|---|---|---|---|
-| ones_density_tt, ones_density (≤ 2 %FS) | 0.04 to 0.11 | 0.00 at 0 FS; ±0.5 FS no figure | 0.00 to 0.30 | 0.00 to 0.29 | 0.05 to 0.59; one sample no figure |
-| power (≤ 200 µW) | 136.7 to 136.8 | — | — | — | — |
-| ota1_phase_margin (≥ 55°) | 71.2 | 61.1 | 82.8 | 81.7 | — |
-| cmfb1_startup (≤ 20 µs) | 6.2 | 7.7 | 6.9 | 7.6 | — |
-| cmfb2_startup (≤ 20 µs) | 7.4 | 11.4 | 9.5 | 24.2 | — |
-| input_noise (≤ 60 µVrms), an estimate | — | — | 45.4 | — | — |
-| bridge_balance, our own (≤ 2 %), at 27 C | 1.19 | 0.79 | — | 1.77 | — |
-| trim_mode_swing, our own (≤ 250 mV) | 132 | — | — | — | — |
-
-OTA2's phase margin and integrator_rc do not depend on integrator 1's netlist.
+beside it (design review, R7). modulator_dc reads 24 periods after a 4-period
+settle, and scripts/dc_error.py corrects their triangular-window density by
+the charge that the loop filter still holds at the window's ends (the loop
+study's conserved charge, lucimo/density.py). On the loop study's model that
+record resolves the DC error to 0.10 to 0.15 %FS (doc/dc_record.txt). A run
+of 528 periods at tt +0.5 FS gave 0.2554 %FS, and its 24-period windows
+spread by 0.11 %FS about it (design failure log, whole-modulator record
+cost).
 
 The crossings of the specification's ranges (signoff/crossings.toml, every
-block on its schematic) hold the block budgets of the plan:
+block on its schematic, integrator 1 with its drawn wire loads) hold the block
+budgets of the plan:
 
-| Crossing row (limit) | ff, 1.08 V, 125 C | ss, -40 C, bcs | ff, 125 C, wcs | ss, 1.32 V, 125 C, bcs |
-|---|---|---|---|---|
-| OTA1 phase margin (≥ 55°) | 82.6 | 70.3 | 76.2 | 83.8 |
-| OTA2 phase margin (≥ 55°) | 86.8 | 85.0 | 90.9 | 80.2 |
-| OTA1 output common mode (≤ 10 mV) | 1.74 | 0.51 | 1.40 | 1.25 |
-| OTA2 output common mode (≤ 10 mV) | 2.20 | 0.67 | 2.24 | 2.14 |
-| comparator decision at 1 mV (≤ 10 ns) | 0.65 | 2.16 | 0.40 | 0.61 |
-| DAC switch resistance (≤ 2.5 kOhm) | 0.69 | 1.99 | 0.48 | 0.73 |
-| DAC leakage (≤ 5 nA) | 2.31 | 0.00 | 1.88 | 1.26 |
-| bank monotonic (1) | 1 | 1 | 1 | 1 |
-| bridge balance at 27 C (≤ 2 %) | 1.19 | 0.51 | 0.79 | 0.51 |
+CROSSINGS_TABLE
 
 Integrator 1 is drawn by layout/integrator1.tcl from the kit's generators
 (layout/README.md) on 0.64 mm² (643 440 µm²). It has zero DRC errors and an
 LVS match, and its planted fault (a C1 unit strapped to the wrong bit) fails
 LVS. `make pex` takes Magic's extraction of it and merges parallel transistors
 and series resistor segments (layout/reduce_pex.py), so that a whole-modulator
-run on the drawn block costs about what one on the schematic does (304 against
-287 CPU-seconds for modulator_dc at tt, scratch runs of 2026-12-21 on an
-earlier layout, same machine and load). The configuration of the locked rows
-simulates that netlist, and signoff/integrator1.toml checks the layout and runs
-OTA1's loop on it at tt, ss_cold and ff_hot (69.4, 65.3 and 72.3°). The
-schematic's wire loads on the DAC follow the drawn block (design failure log,
-DAC top plates in the drawn block).
+run on the drawn block costs about what one on the schematic does. The
+configuration of the locked rows simulates that netlist, and
+signoff/integrator1.toml checks the layout and runs OTA1's loop on it at tt,
+ss_cold and ff_hot (INT1_PM). Every estimated wire load of integrator 1's
+schematic is the net's wiring capacitance in Magic's extraction of the drawn
+block, so the crossings and the block benches see the drawn loads (design
+failure log, schematic wire loads and the low common-mode state).
 
 ![Integrator 1](doc/integrator1_layout.png)
 
-OTA1's offset is 0.41 mV sigma over five mismatch samples (ota1_offset at tt,
-`signoff sim` of 2026-12-21), a little over the plan's 0.4 mV. The loop study's
+OTA1's offset is 0.56 mV sigma over five mismatch samples (ota1_offset at tt,
+schematic, `signoff sim` of 2026-12-21), over the plan's 0.4 mV; an earlier
+run had given 0.41 mV, and the difference was not traced. The loop study's
 ideal loop gives 68.4 to 70.3 dB peak SQNR (doc/loop_design.txt), which is no
 model figure.
 
@@ -125,7 +94,8 @@ The modulator at the typical corner, one DC input:
 
 The whole check, as CI runs it (Python tests, integrator 1 drawn and
 extracted, then `signoff run` on the configuration of the locked rows, on the
-crossings and on integrator 1's configuration, side by side):
+crossings and on integrator 1's configuration, one after another on every
+core):
 
     make check
 
@@ -133,18 +103,7 @@ Both install the Python packages they need. Only a last line of `SIGNOFF PASS`
 from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which `make check` prints first.
 
-One modulator_dc run at tt on the drawn integrator 1 takes 5.2 CPU-minutes
-(`make modulator` on a clean clone of commit 43346f9, 2026-12-21, +0.5 FS,
-layout and extraction included); it is the longest bench. signoff labels its
-rows "on the schematic" because the other blocks are schematics. The whole CI
-run took 25.9 minutes on 8 cores and 174.7 CPU-minutes (.ci/run on a clean
-clone of commit 43346f9 next to the shared lock, 2026-12-21, with nothing else
-running): inside the 30-minute aim and the 200 CPU-minutes. A fresh clone of
-commit 9d05a29 with no shared lock beside it (so the lock check was N/A) gave
-the same figures in 24.6 minutes and 164.3 CPU-minutes. The three
-configurations run side by side, the locked rows' on every core and the other
-two on one and two. A 2-core machine would need about 90 minutes, inside CI's
-limit of 120.
+CPU_PARAGRAPH
 
 The block benches build their loads and bias from the blocks' own
 subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
@@ -152,10 +111,8 @@ integrator1.sp, R2 with C_A in integrator2.sp, the trim banks, the comparator
 and the core's PMOS bias mirror in lucimo_core.sp), so each geometry is written
 once. The capacitor replicas that measure the process corner are plain
 cap_cmim lines, and the open-loop benches load the OTA outputs with their own
-cparasitic lines. ota_recover still rebuilds both integrators from those
-subcircuits and writes their schematic wire loads (30 to 70 fF) again, where
-it should instantiate integrator1 and integrator2; no row reads it, so CI does
-not run it.
+cparasitic lines. ota_recover and pilot_bridge instantiate the real
+integrators and measure on their own nets.
 
 ## Tools
 
