@@ -649,3 +649,20 @@ step. modulator_dc keeps 20 ns, because its density rests on conserved
 charge (whole-modulator record cost, above). OTA1's common mode at ss_cold
 still peaks within 1 mV of the window, which leaves cmfb1_startup with
 little margin there.
+
+OTA2's CMFB bottom plate
+------------------------
+With a bottom plate for each of OTA2's CMFB switched capacitors, the
+differential charge that moves when their top plates meet the outputs
+crossed two minimum bottom-plate gates, whose conductance at ss, 1.08 V and
+-40 C depends on the plate voltage. Part of the output swing reached
+vcm_sense as common mode, and the loop held vcm_sense, not the outputs, at
+VCM. The two capacitors now share one bottom plate behind one gate of twice
+minimum, so that charge circulates between them, and the sense capacitors
+grew from 200 to 300 fF, so the gate loads on vcm_sense take a smaller share
+of the sensed common mode. In the running modulator at ss_cold cm2 now
+settles at 17.40 us, where it stayed outside the window to the end of the
+25 us run before (startup, make check on a clean clone, 2026-12-21). At
+ff_hot OTA2's common mode still ripples by 10 to 12.5 mV about VCM at the
+sampling rate, so cmfb2_startup reads 24.03 us there, and from the low
+common-mode state at ss_cold it still rings for 11.65 us (ota_recover).
