@@ -223,8 +223,14 @@ says so.
      - OTA2's output common mode follows its differential swing by 20 to
        30 mV; cmfb2_startup at ss_cold is over 25 us.
      - high
-     - G2_FIX
-     - G2_COVER
+     - OTA2's two CMFB switched capacitors share one bottom plate behind
+       one gate, so the differential charge no longer crosses the slow
+       bottom-plate gates, and its sense capacitors grew to 300 fF.
+     - startup in the CI run: cmfb2_startup 7.8, 17.4 and 10.6 us at tt,
+       ss_cold and ss_hot, but 24.0 us at ff_hot, where OTA2's common mode
+       still ripples by 10 to 12.5 mV, so the row stays in signoff/pending;
+       ota2_phase_margin and the crossings' OTA2 rows still hold (README).
+       The mismatch samples' OTA2 common mode was not measured.
    * - G3
      - The schematic's wire loads were 14 to 33 times lighter than the
        drawn ones (30 fF against 421 fF on the summing nodes, 5 fF against
@@ -248,7 +254,10 @@ says so.
        rows' configuration), integrator2 and the comparator, clocked
        through the gate buffers, with the DAC steered by a balanced
        pattern.
-     - G4_COVER
+     - The project's row ota_recovery (at most 10 us, every corner): 7.9,
+       5.7 and 4.9 us at tt, ss_hot and ff_hot, and 11.7 us at ss_cold,
+       where OTA2's common mode rings after leaving the low state; that
+       corner is in signoff/pending.
    * - G5
      - The design review said F1's record was corrected by the loop-filter
        state, which the code did not do, and bridge_balance on the drawn
@@ -261,7 +270,8 @@ says so.
        %FS over the whole record; its 24-period windows spread by 0.11 %FS
        and its 32-period windows by 0.10, about what its plain 176-period
        windows show (design failure log). bridge_balance on the block's
-       own nets: BRIDGE_FIGS.
+       own nets: 0.07, 0.40 and 1.25 % at tt, ss_cold and ff_hot,
+       against 1.19, 0.79 and 1.77 % from the schematic parts.
    * - G6
      - CI took 57 minutes and 363 CPU-minutes on an idle 8-core 2.0 GHz
        machine; one modulator_dc run took about 10 CPU-minutes and the
@@ -272,7 +282,9 @@ says so.
        bench that runs its transient only at the two codes around the
        balance, trim_mode over half a pilot period, and the configurations
        run one after another on every core.
-     - G6_COVER
+     - The README gives the CPU time of the CI run and of one modulator_dc
+       run with its time points, the CPU model and the time limits; no run
+       comes over a quarter of its limit.
    * - H1
      - 82 % of each C1 (the fixed part) is two plates outside the
        common-centroid array, with no dummies.

@@ -193,19 +193,15 @@ def test_garbled_states_fail(tmp_path):
     assert "states.data:11" in result.stderr
 
 
-def test_states_without_a_column_fail(tmp_path):
+@pytest.mark.parametrize("name, before, after, message", [
+    ("states.data", "time a lp q v1 v2", "time a lp x v1 v2", "no column q"),
+    ("dc_setup.txt", "code = 6", "code = 16", "code must be"),
+])
+def test_edited_input_fails(tmp_path, name, before, after, message):
     model_run(tmp_path, 0.25)
-    text = (tmp_path / "states.data").read_text().replace("time a lp q v1 v2", "time a lp x v1 v2")
-    (tmp_path / "states.data").write_text(text)
+    text = (tmp_path / name).read_text()
+    assert before in text
+    (tmp_path / name).write_text(text.replace(before, after))
     result, _ = run(tmp_path)
     assert result.returncode != 0
-    assert "no column q" in result.stderr
-
-
-def test_code_out_of_range_fails(tmp_path):
-    model_run(tmp_path, 0.25)
-    text = (tmp_path / "dc_setup.txt").read_text().replace("code = 6", "code = 16")
-    (tmp_path / "dc_setup.txt").write_text(text)
-    result, _ = run(tmp_path)
-    assert result.returncode != 0
-    assert "code must be" in result.stderr
+    assert message in result.stderr
