@@ -459,3 +459,97 @@ plate by 0.59 fF outside the device, so every unit counts about 2 % large. To
 offset it, each Y runs beside the other half's bit-3 unit net (11 fF) and
 beside its own X (6.3 fF). The bridge then balances at 5.82, 0.343 and 13.79
 (1.19, 0.79 and 1.77 % at tt, ss_cold and ff_hot, signoff sim of 2026-12-21).
+
+OTA2's common-mode sensing
+--------------------------
+At ss_cold OTA2's output common mode ran from 27.5 mV below to 11.5 mV above VCM
+over the last 10 us of the startup run, so cmfb2_startup read 24.9 us (startup
+at ss_cold on the drawn integrator 1 with OTA2 on its schematic, signoff sim
+and a scratch copy that saved more nodes, 2026-12-21). The runs below are
+scratch runs of the same date on the same netlists.
+
+We first looked for a lack of loop gain. In a copy of ota2_loop with the
+sensing broken at the outputs, OTA2's common-mode loop crossed at 1.29 MHz
+with about 25 degrees of margin at ss_cold (35 to 42 degrees at the other
+corners), and a common-mode current into gp and gn reached the outputs with a
+peak of 433 mV/uA near 1.1 MHz. Two attempts aimed at that loop failed.
+
+- A steering device of 8/1 um on a 9.5 uA tail, paid for by sinks of 6.5 uA
+  per side, moved the crossover to 2.1 to 3.1 MHz and the peak to 104 to
+  137 mV/uA over the four corners. The startup run at ss_cold still gave
+  24.9 us, with the common mode from -23.5 to +15.8 mV.
+- A share of the sinks driven from their own sense capacitors, biased by a
+  small diode, lowered the crossover of the first-stage path to 1.01 MHz in
+  the same .ac at ss_cold. M6 with Cc already holds the output common mode at
+  those frequencies, so the split only acts like a larger Cc. It was not run
+  in the modulator.
+
+Copies of the startup run at ss_cold then replaced the switched capacitors
+with an ideal average of the outputs, as a diagnosis only. The common mode
+stayed within 6.1 mV with the old loop and 6.0 mV with the stronger steering
+device. An ideal sense that carried 0.9 of the output common mode gave 7.0 mV
+and one that carried 0.68 gave 61 mV. The loop had gain enough, and the error
+came from the sensing.
+
+Each switched capacitor had its own bottom plate. When phi2 connects the top
+plates to the outputs, each bottom plate jumps by half the output difference
+and then discharges into vcm_sense through a minimum transmission gate, which
+at ss, 1.08 V and -40 C is slow and conducts differently at the two plate
+voltages. The two halves then no longer cancel on vcm_sense. With OTA2 alone
+at ss_cold, its outputs held at exactly VCM plus the modulator's recorded
+swing, vcm_sense dipped at phi2 onsets by up to 11.5 mV for the largest
+swings. In the run with the stronger steering device, the loop held vcm_sense
+within 7 mV while the charge on the sense node moved by up to 5 mV in single
+phi2 phases, and the outputs moved with it.
+
+Switched capacitors of 25 fF let those gates settle within the phase. They
+gave 10.3 mV at ss_cold with the 200 fF sense capacitors and 8.6 mV with
+300 fF, and 8.4 mV with either top-plate gates of four instead of ten times
+minimum or error amplifier inputs of 1.5/4 um. But ota2_open at tt then read
+the output common mode 6.2 mV above VCM after 10 us, against 1.6 mV with
+100 fF, because the gates' injected charge is balanced by a smaller
+capacitor. A 15 fF variant stopped with "timestep too small" at 14.20 us.
+None of these was kept.
+
+Both switched capacitors now share one bottom plate, with one gate of twice
+minimum for each phase. The differential charge circulates between the two
+capacitors, and only common-mode charge crosses the bottom-plate gates. The
+sense capacitors went from 200 to 300 fF, so that vcm_sense carries more of
+the output common mode against its gate loads. With the shared plate, sense
+capacitors of 200, 300 and 400 fF gave 11.4, 7.4 and 9.5 mV at ss_cold, a
+spread that partly reflects how the modulator's patterns change from run to
+run. At tt, ota2_open gives the same gain (60.19 dB) and supply current
+(27.93 against 27.94 uA) as before and a crossover of 8.72 against 8.85 MHz
+(signoff sim, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - cm1_settle_us
+     - cm2_settle_us
+     - OTA2 common mode, last 10 us
+   * - tt
+     - 6.83
+     - 7.06
+     - -7.4 to +7.1 mV
+   * - ss_cold
+     - 9.25
+     - 12.45
+     - -5.7 to +7.6 mV
+   * - ss_hot
+     - 9.43
+     - 10.63
+     - -5.7 to +5.6 mV
+   * - ff_hot
+     - 10.43
+     - 11.00
+     - -9.6 to +8.8 mV
+
+The settling times come from signoff sim of startup on the drawn integrator 1
+(2026-12-21), and the common-mode range from scratch copies of the same decks
+with one measure added, which repeat the settling times exactly. Averaged over
+each sampling period, the common mode stays within 4.8 mV at ss_cold and
+1.4 mV at the other corners. Most peaks fall within 40 ns of the comparator's
+strobe, which points to its kickback, and at ff_hot they leave only 0.4 mV to
+the 10 mV window.
