@@ -40,13 +40,26 @@ III. One 4-bit code trims both integrators' RC products.
 The configuration of the locked rows simulates integrator 1 as the reduced
 extraction of its drawn block and every other block as its schematic
 (transistors with junction areas and estimated wire loads). Every figure below
-comes from RUN_NAME (`signoff run` of signoff/lucimo.toml, signoff/crossings.toml
-and signoff/integrator1.toml). Ranges span the three DC inputs, or the five
-mismatch samples at +0.5 and -0.5 FS. Rows that are not met, and the rows of
+comes from the CI run of commit 3aa556e (.ci/run on a clean clone beside
+shared/, 2026-12-21: `signoff run` of signoff/lucimo.toml,
+signoff/crossings.toml and signoff/integrator1.toml). Ranges span the three
+DC inputs, or the five mismatch samples at +0.5 and -0.5 FS. Rows that are not met, and the rows of
 the model and the logic that are not built yet, are listed with their reasons
 in signoff/pending.
 
-RESULTS_TABLE
+| Row (limit) | tt | ss_cold | ss_hot | ff_hot | mismatch, tt |
+|---|---|---|---|---|---|
+| ones_density_tt, ones_density (≤ 2 %FS) | 0.00 to 0.05 | 0.07 to 0.36 | 0.08 to 0.29 | 0.14 to 0.43 | 0.00 to 0.45 |
+| power (≤ 200 µW) | 141.0 to 141.4 | — | — | — | — |
+| ota1_phase_margin (≥ 55°), extracted | 69.4 | 65.3 | 77.5 | 72.3 | — |
+| ota2_phase_margin (≥ 55°) | 87.2 | 94.3 | 90.1 | 79.9 | — |
+| cmfb1_startup (≤ 20 µs) | 6.6 | 9.3 | 9.4 | 10.6 | — |
+| cmfb2_startup (≤ 20 µs) | 7.8 | 17.4 | 10.6 | 24.0, not met | — |
+| input_noise (≤ 60 µVrms), an estimate, extracted | — | — | 45.5 | — | — |
+| integrator_rc (≤ 4 %), schematic bank | 1.22 | 1.81 | 1.28 | 2.61 | — |
+| bridge_balance, our own (≤ 2 %), at 27 C, extracted | 0.07 | 0.40 | — | 1.25 | — |
+| trim_mode_swing, our own (≤ 250 mV) | 140 | — | — | — | — |
+| ota_recovery, our own (≤ 10 µs) | 7.9 | 11.7, not met | 5.7 | 4.9 | — |
 
 The DC error is judged against the charge-balance line of the corner's R and
 C_s, and the distance from the specification's 1/(R·C_s·f_s) line is printed
@@ -63,7 +76,17 @@ The crossings of the specification's ranges (signoff/crossings.toml, every
 block on its schematic, integrator 1 with its drawn wire loads) hold the block
 budgets of the plan:
 
-CROSSINGS_TABLE
+| Crossing row (limit) | ff, 1.08 V, 125 C | ss, -40 C, bcs | ff, 125 C, wcs | ss, 1.32 V, 125 C, bcs |
+|---|---|---|---|---|
+| OTA1 phase margin (≥ 55°) | 75.6 | 69.3 | 74.5 | 74.5 |
+| OTA2 phase margin (≥ 55°) | 86.2 | 83.5 | 90.2 | 79.5 |
+| OTA1 output common mode (≤ 10 mV) | 1.03 | 0.30 | 0.46 | 0.41 |
+| OTA2 output common mode (≤ 10 mV) | 1.46 | 0.63 | 1.39 | 1.43 |
+| comparator decision at 1 mV (≤ 10 ns) | 0.65 | 2.16 | 0.40 | 0.61 |
+| DAC switch resistance (≤ 2.5 kOhm) | 0.69 | 1.99 | 0.48 | 0.73 |
+| DAC leakage (≤ 5 nA) | 2.31 | 0.00 | 1.88 | 1.26 |
+| bank monotonic (1) | 1 | 1 | 1 | 1 |
+| bridge balance at 27 C (≤ 2 %) | 1.19 | 0.51 | 0.79 | same die as ss, -40 C |
 
 Integrator 1 is drawn by layout/integrator1.tcl from the kit's generators
 (layout/README.md) on 0.64 mm² (643 440 µm²). It has zero DRC errors and an
@@ -73,7 +96,7 @@ and series resistor segments (layout/reduce_pex.py), so that a whole-modulator
 run on the drawn block costs about what one on the schematic does. The
 configuration of the locked rows simulates that netlist, and
 signoff/integrator1.toml checks the layout and runs OTA1's loop on it at tt,
-ss_cold and ff_hot (INT1_PM). Every estimated wire load of integrator 1's
+ss_cold and ff_hot (69.4, 65.3 and 72.3°). Every estimated wire load of integrator 1's
 schematic is the net's wiring capacitance in Magic's extraction of the drawn
 block, so the crossings and the block benches see the drawn loads (design
 failure log, schematic wire loads and the low common-mode state).
@@ -103,7 +126,20 @@ Both install the Python packages they need. Only a last line of `SIGNOFF PASS`
 from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which `make check` prints first.
 
-CPU_PARAGRAPH
+One modulator_dc run at tt, +0.5 FS, took 142 CPU-seconds in that CI run
+(ngspice's rusage: 4 192 accepted and 165 rejected time points, 18 865
+iterations, which do not depend on the machine). The longest run is
+trim_mode's, 504 CPU-seconds (21 707 time points, 93 959 iterations). signoff
+labels the rows "on the schematic" because the other blocks are schematics.
+The whole CI run took 19.9 minutes on 8 cores and 98.1 CPU-minutes (97.3 user,
+0.8 system) on an Intel(R) Xeon(R) Processor @ 2.00GHz, while two simulations
+of a scratch study ran beside it on the same machine. An earlier make check
+on a clean clone, before OTA2's change and with the startup, trim_mode and
+ota_recover benches at a 20 ns step, took 14.2 minutes and 73.9 CPU-minutes.
+Every run stays under a quarter of its time limit: trim_mode has 45 minutes,
+startup 40, modulator_dc and ota_recover 15, with the CPU time of each run
+well under a quarter of that. A 2-core machine of this speed would need about
+an hour, inside CI's limit of 120 minutes.
 
 The block benches build their loads and bias from the blocks' own
 subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in
