@@ -6,24 +6,19 @@ FULL_SCALE_V = 0.5
 def charge_balance_gain(r_ohm, cs_f, rin_ohm, fs_hz):
     """Gain of the charge-balance line, (R + R_eq)/R_in with R_eq = 1/(C_s f_s).
 
-    At DC the LPSC-DAC is R in series with the switched capacitor's
-    equivalent resistor, and the input current V_in/R_in must balance the
-    average DAC current (2d - 1)(VREFP - VREFN)/(R + R_eq).
+    With the DAC's R in series with the switched capacitor's equivalent
+    resistor, the input current V_in/R_in balances the average DAC current
+    (2d - 1)(VREFP - VREFN)/(R + R_eq). With R_in = 2R this gain moves with
+    R C_s f_s only half as much as the ideal line's.
     """
     return (r_ohm + 1.0 / (cs_f * fs_hz)) / rin_ohm
 
 
-def sc_gain(r_ohm, cs_f, fs_hz):
-    """Gain of the specification's form, 1/(R C_s f_s).
+def line_gain(r_ohm, cs_f, fs_hz):
+    """Gain of the ideal line, 1/(R C_s f_s).
 
-    This is the balance of a plain switched-capacitor DAC, which delivers
-    C_s (VREFP - VREFN) per period, against an input current V_in/R, so
-    (2d - 1)(VREFP - VREFN) = V_in/(R C_s f_s). Our input resistors are
-    R0 = R1 = R, so R_in = 2R and the charge-balance gain becomes
-    (R + R_eq)/(2R) = (1 + 1/(R C_s f_s))/2, the mean of one and this
-    gain. The two lines therefore agree exactly where R C_s f_s = 1, that is
-    where R = R_eq and R_in = R + R_eq, and part company at other corners
-    because only half of the feedback resistance moves with the resistors.
+    A DAC that delivers C_s (VREFP - VREFN) per period, balanced against an
+    input current V_in/R, gives (2d - 1)(VREFP - VREFN) = V_in/(R C_s f_s).
     """
     return 1.0 / (r_ohm * cs_f * fs_hz)
 

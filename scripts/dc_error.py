@@ -19,7 +19,7 @@ import loop_design as study  # noqa: E402
 from lucimo.density import (  # noqa: E402
     conserved_weights, corrected_density, ones_density, read_waveform, sample_bits,
 )
-from lucimo.lines import charge_balance_gain, dc_error_pct, sc_gain  # noqa: E402
+from lucimo.lines import charge_balance_gain, dc_error_pct, line_gain  # noqa: E402
 
 SETUP_KEYS = (
     "vdd", "vin_v", "vrefp_v", "vrefn_v", "r_ohm", "cs_f", "rin_ohm",
@@ -125,13 +125,13 @@ def measure(folder):
     density = corrected_density(bits, states, weights)
 
     vref = setup["vrefp_v"] - setup["vrefn_v"]
+    ideal = line_gain(setup["r_ohm"], setup["cs_f"], fs)
     balance = charge_balance_gain(setup["r_ohm"], setup["cs_f"], setup["rin_ohm"], fs)
-    switched = sc_gain(setup["r_ohm"], setup["cs_f"], fs)
     return {
         "density": density,
         "window_density": window,
-        "error_pct": dc_error_pct(density, setup["vin_v"], vref, balance),
-        "sc_line_error_pct": dc_error_pct(density, setup["vin_v"], vref, switched),
+        "error_pct": dc_error_pct(density, setup["vin_v"], vref, ideal),
+        "balance_error_pct": dc_error_pct(density, setup["vin_v"], vref, balance),
     }
 
 
@@ -152,7 +152,7 @@ def main(argv=None):
     print(f"density = {figures['density']:.6f}")
     print(f"window_density = {figures['window_density']:.6f}")
     print(f"error_pct = {figures['error_pct']:.4f}")
-    print(f"sc_line_error_pct = {figures['sc_line_error_pct']:.4f}")
+    print(f"balance_error_pct = {figures['balance_error_pct']:.4f}")
     return 0
 
 

@@ -46,15 +46,16 @@ def test_nominal_stream_on_both_lines(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["density"] == pytest.approx(0.75, abs=1e-6)
     assert figures["error_pct"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["sc_line_error_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["balance_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_wcs_stream_sits_on_charge_balance_line_only(tmp_path):
-    # 0.383258 V is the charge-balance input for d = 0.75 at R, C_s +10%.
+def test_wcs_stream_off_the_ideal_line(tmp_path):
+    # 0.383258 V is the charge-balance input for d = 0.75 at R, C_s +10%;
+    # the ideal line needs 0.35 V x 1.21 = 0.4235 V, 8.048% of 0.5 V further.
     result, figures = run(run_folder("dc_wcs", tmp_path))
     assert result.returncode == 0, result.stderr
-    assert figures["error_pct"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["sc_line_error_pct"] == pytest.approx(8.048, abs=2e-3)
+    assert figures["error_pct"] == pytest.approx(8.048, abs=2e-3)
+    assert figures["balance_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("missing", ["dc_setup.txt", "dout.data", "states.data"])

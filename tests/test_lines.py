@@ -1,19 +1,19 @@
 import pytest
 
-from lucimo.lines import charge_balance_gain, dc_error_pct, ideal_density, line_input, sc_gain
+from lucimo.lines import charge_balance_gain, dc_error_pct, ideal_density, line_gain, line_input
 
 FS = 5e6
 
 
 def test_lines_agree_at_nominal():
     assert charge_balance_gain(100e3, 2e-12, 200e3, FS) == pytest.approx(1.0)
-    assert sc_gain(100e3, 2e-12, FS) == pytest.approx(1.0)
+    assert line_gain(100e3, 2e-12, FS) == pytest.approx(1.0)
 
 
 def test_lines_at_wcs_corner():
     # R and C_s both 10% high: R_eq = 90.909 kOhm, R_in = 220 kOhm.
     balance = charge_balance_gain(110e3, 2.2e-12, 220e3, FS)
-    switched = sc_gain(110e3, 2.2e-12, FS)
+    switched = line_gain(110e3, 2.2e-12, FS)
     assert balance == pytest.approx(200909.09 / 220e3, rel=1e-6)
     assert switched == pytest.approx(1 / 1.21, rel=1e-9)
     assert balance == pytest.approx((1 + switched) / 2, rel=1e-9)
