@@ -23,12 +23,9 @@ CDEC VDD 0 1n
 FQSUP 0 QSUP VSUP 1
 CQSUP QSUP 0 1n
 
-* replicas of the DAC's R and the input R0 + R1, measured at this corner
+* replica of the input resistor R0, measured at this corner
 XRREP RREP 0 0 resistor_100k
 VRREP RREP 0 1
-XRIN1 RIN RINM 0 resistor_100k
-XRIN2 RINM 0 0 resistor_100k
-VRIN RIN 0 1
 
 * replica DAC on its own supply and references, LP nodes held at VCM: the charge
 * it takes from VREFP per period gives the effective C_s with its switch junctions.
@@ -76,8 +73,8 @@ RCODE CODEN 0 1meg
 .control
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7
-save v(dout) v(coden) v(qsup) i(vrrep) v(qrep) i(vrin) v(xinn) v(fsn) v(tsn) v(pern) v(vsupply) v(vrefp) v(vrefn)
-save v(xdut.xi1.ap) v(xdut.xi1.an) v(xdut.xi1.lpp) v(xdut.xi1.lpn) v(xdut.s1p) v(xdut.s1n)
+save v(dout) v(coden) v(qsup) i(vrrep) v(qrep) v(xinn) v(fsn) v(tsn) v(pern) v(vsupply) v(vrefp) v(vrefn)
+save v(xdut.xi1.lpp) v(xdut.xi1.lpn) v(xdut.s1p) v(xdut.s1n)
 save v(xdut.xi1.xp) v(xdut.xi1.xn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 run
 rusage all
@@ -92,14 +89,12 @@ meas tran irrep avg i(vrrep) from=100n to=900n
 meas tran qrep0 find v(qrep) at=200n
 meas tran qrep1 find v(qrep) at=2200n
 let iqrep = (qrep1 - qrep0)*1e-12/2e-6
-meas tran irin avg i(vrin) from=100n to=900n
 let vsup_v = v(vsupply)[0]
 let power_uw = abs(isup)*vsup_v*1e6
 echo "power_uw = $&power_uw"
 let fs_hz = v(fsn)[0]
 let r_ohm = 1/abs(irrep)
 let cs_f = abs(iqrep)/(fs_hz*(0.85 - 0.5))
-let rin_ohm = 1/abs(irin)
 let vin_v = 0.5*v(xinn)[0]
 echo "vdd = $&vsup_v" > dc_setup.txt
 echo "vin_v = $&vin_v" >> dc_setup.txt
@@ -107,7 +102,6 @@ echo "vrefp_v = $&vrefp_v" >> dc_setup.txt
 echo "vrefn_v = $&vrefn_v" >> dc_setup.txt
 echo "r_ohm = $&r_ohm" >> dc_setup.txt
 echo "cs_f = $&cs_f" >> dc_setup.txt
-echo "rin_ohm = $&rin_ohm" >> dc_setup.txt
 echo "fs_hz = $&fs_hz" >> dc_setup.txt
 echo "t_start_s = $&t_start" >> dc_setup.txt
 let periods = v(pern)[0]
@@ -118,13 +112,12 @@ echo "code = $&code" >> dc_setup.txt
 wrdata dout.data v(dout)
 
 * loop filter states, differential, with the signs of the loop study's model
-let a = v(xdut.xi1.ap) - v(xdut.xi1.an)
 let lp = v(xdut.xi1.lpn) - v(xdut.xi1.lpp)
 let q = v(xdut.s1p) - v(xdut.xi1.xp) - v(xdut.s1n) + v(xdut.xi1.xn)
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 set wr_singlescale
 set wr_vecnames
-wrdata states.data a lp q v1 v2
+wrdata states.data lp q v1 v2
 .endc
 .end

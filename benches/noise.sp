@@ -1,10 +1,10 @@
 Lucimo noise: input noise of integrator 1 from 1 Hz to 50 kHz, an estimate
 * .noise of integrator 1 (OTA1, the input, DAC and resonator resistors) with its
-* switches held in phi2. The DAC's C_s stands in as its R_eq = T_s/C_s, noiseless,
-* and its kT/C_s is added as the noise of R_eq ("Low-Pass Filtering SC-DAC for
-* Reduced Jitter and Slewing Requirements on CTSDMs", section IV.A). ngspice has
-* no periodic noise analysis, so this is an estimate of the clocked circuit, not
-* a measurement of it.
+* switches held in phi2. The DAC's C_s stands in as its R_eq = T_s/C_s, whose
+* thermal noise is the kT/C_s of the switched capacitor ("Low-Pass Filtering
+* SC-DAC for Reduced Jitter and Slewing Requirements on CTSDMs", section IV.A).
+* ngspice has no periodic noise analysis, so this is an estimate of the clocked
+* circuit, not a measurement of it.
 
 .param code=6
 .include circuits/integrator1.sp
@@ -53,17 +53,17 @@ EFBN FBN VCM V1N V1P 0.5
 LFBP FBP VINP 1e9
 LFBN FBN VINN 1e9
 
-* replica of the drawn C_s for R_eq and the kT/C_s term at this corner (its
-* switch junctions, about 4% more, are left out)
-XCREP CREP 0 cap_cmim w=35.69u l=35.69u
+* replica of the drawn C_s and its top plate's wiring for R_eq at this corner
+* (the switch junctions and charge injection, about 4% more, are left out)
+XCREP CREP 0 cap_cmim w=34.9u l=34.9u
+XCREPW CREP 0 cparasitic c=78f
 VCREP CREP 0 dc 0 ac 1
 
 * The DAC branch is open with its switches static. R_eq = T_s/C_s from each LP
-* node to VCM gives it its conductance, so OTA1 sees its real noise gain. The
-* value is set from the replica in the control block, and R_eq is noiseless
-* because kT/C_s is added on its own.
-RREQP XI1.LPP VCM 400k noisy=0
-RREQN XI1.LPN VCM 400k noisy=0
+* node to VCM gives it its conductance, so OTA1 sees its real noise gain, and
+* its noise. The value is set from the replica in the control block.
+RREQP XI1.LPP VCM 400k
+RREQN XI1.LPN VCM 400k
 
 * rppd noise check: the short-circuit current noise of a 100 kOhm replica,
 * read through an ideal transresistance, must be 4kT/R
@@ -88,19 +88,19 @@ let rppd_noise_ratio = noise1.onoise_spectrum[0]^2*ac1.rnz_ohm/(4*1.380649e-23*a
 echo "rppd_noise_ratio = $&rppd_noise_ratio"
 
 noise v(V1P,V1N) vsig dec 40 1 50e3 1
-let circuit_v2 = inoise_total^2
-let ktc_v2 = 2*4*1.380649e-23*ac1.kelvin*ac1.req*50e3
-let input_uvrms = sqrt(circuit_v2 + ktc_v2)*1e6
-let ktc_uvrms = sqrt(ktc_v2)*1e6
-let circuit_uvrms = sqrt(circuit_v2)*1e6
+let input_v2 = inoise_total^2
+let input_uvrms = sqrt(input_v2)*1e6
 
 * parts, from the per-device totals of the noise summary
 * Integrator 1 is the drawn block's reduced extraction, in which each resistor
 * is one rppd named after the nets at its ends. The kit's OSDI devices end their
 * total's name in a space, hence the quotes.
-let rin_v2 = "inoise_total_n.xi1.xr_ap_vinp.nr1 "^2 + "inoise_total_n.xi1.xr_an_vinn.nr1 "^2
-let rin_v2 = rin_v2 + "inoise_total_n.xi1.xr_ap_s1p.nr1 "^2 + "inoise_total_n.xi1.xr_an_s1n.nr1 "^2
-let r_v2 = "inoise_total_n.xi1.xr_lpp_s1n.nr1 "^2 + "inoise_total_n.xi1.xr_lpn_s1p.nr1 "^2
+* R0 is xr_lpn_vinp and xr_lpp_vinn; R1 and R, which join the same nets, are
+* xr_lpn_s1p and xr_lpn_s1p_2 and their N twins.
+let ktc_v2 = inoise_total_rreqp^2 + inoise_total_rreqn^2
+let rin_v2 = "inoise_total_n.xi1.xr_lpn_vinp.nr1 "^2 + "inoise_total_n.xi1.xr_lpp_vinn.nr1 "^2
+let r_v2 = "inoise_total_n.xi1.xr_lpn_s1p.nr1 "^2 + "inoise_total_n.xi1.xr_lpn_s1p_2.nr1 "^2
+let r_v2 = r_v2 + "inoise_total_n.xi1.xr_lpp_s1n.nr1 "^2 + "inoise_total_n.xi1.xr_lpp_s1n_2.nr1 "^2
 let rg_v2 = "inoise_total_n.xi1.xr_s1n_xrgp_mid.nr1 "^2 + "inoise_total_n.xi1.xr_v2p_xrgp_mid.nr1 "^2 + "inoise_total_n.xi1.xr_vcm_xrgp_mid.nr1 "^2
 let rg_v2 = rg_v2 + "inoise_total_n.xi1.xr_s1p_xrgn_mid.nr1 "^2 + "inoise_total_n.xi1.xr_v2n_xrgn_mid.nr1 "^2 + "inoise_total_n.xi1.xr_vcm_xrgn_mid.nr1 "^2
 let rz_v2 = "inoise_total_n.xi1.xr_v1p_xp.nr1 "^2 + "inoise_total_n.xi1.xr_v1n_xn.nr1 "^2
@@ -108,7 +108,7 @@ let rz_v2 = "inoise_total_n.xi1.xr_v1p_xp.nr1 "^2 + "inoise_total_n.xi1.xr_v1n_x
 * OTA1 is what the named resistors leave, so its device names may change freely.
 * The trim, DAC and bridge switches and the bench's mirror are in it too, under
 * 1% of it at ss_hot.
-let ota1_v2 = circuit_v2 - rin_v2 - r_v2 - rg_v2 - rz_v2
+let ota1_v2 = input_v2 - ktc_v2 - rin_v2 - r_v2 - rg_v2 - rz_v2
 let ota1_uvrms = sqrt(ota1_v2)*1e6
 let rin_uvrms = sqrt(rin_v2)*1e6
 let r_uvrms = sqrt(r_v2)*1e6
@@ -118,9 +118,9 @@ echo "ota1_uvrms = $&ota1_uvrms"
 echo "rin_uvrms = $&rin_uvrms"
 echo "r_uvrms = $&r_uvrms"
 echo "rg_uvrms = $&rg_uvrms"
+let ktc_uvrms = sqrt(ktc_v2)*1e6
 echo "rz_uvrms = $&rz_uvrms"
 echo "ktc_uvrms = $&ktc_uvrms"
-echo "circuit_uvrms = $&circuit_uvrms"
 echo "input_uvrms = $&input_uvrms"
 .endc
 .end

@@ -111,7 +111,8 @@ let c1n = vector(16)
 let off_cap = vector(1)
 let leak = vector(1)
 
-* R_in at 10 Hz, where C_lp,in takes a negligible part of the current
+* R_in = R0 + (R1 || R) at 10 Hz, where C_lp takes a negligible part of the
+* current and the idle DAC none
 alter @vrp[acmag] = 1
 alter @vrn[acmag] = 1
 alter @vrn[acphase] = 180
@@ -174,8 +175,8 @@ alter cps1n = 1e-18
 alter cpv1p = 1e-18
 alter cpv1n = 1e-18
 
-* R_in*C1 relative to 200 kOhm times 8 pF, and its line over the codes
-let rc_rel = rin*c1/(200e3*8e-12)
+* R_in*C1 relative to 150 kOhm times 8 pF, and its line over the codes
+let rc_rel = rin*c1/(150e3*8e-12)
 let rc_dev = abs(rc_rel - 1)
 let codes = vector(16)
 let rc_slope = (mean(codes*rc_rel) - mean(codes)*mean(rc_rel))/(mean(codes*codes) - mean(codes)^2)

@@ -29,19 +29,22 @@ XW MID VSS cparasitic c={wire_mid}
 + PHI1 PHI1B PHI2 PHI2B PHI1P PHI1PB PHI1N PHI1NB PILOT TRIM_EN
 + T0 T1 T2 T3 T0B T1B T2B T3B V2P V2N V1P V1N O1P O1N S1P S1N PBP PBN
 
-* input low-pass filter, R0 then C_lp,in then R1
-XR0P VINP AP VSS resistor_100k              $ R_in = R0 + R1 = R + T_s/C_s
-XR0N VINN AN VSS resistor_100k
-XCLINA AP AN cap_cmim w=46u l=46u            $ 4 x 3.18 pF = 12.7 pF: (R0 || R1) C_lp,in,se = tau_c
-XCLINB AP AN cap_cmim w=46u l=46u
-XCLINC AN AP cap_cmim w=46u l=46u            $ half the units reversed so both lines see the same plate parasitics
-XCLIND AN AP cap_cmim w=46u l=46u
-XR1P AP S1P VSS resistor_100k               $ R1 = R for the least noise ("Low-Pass Filtering SC-DAC for Reduced Jitter and Slewing Requirements on CTSDMs", IV.A)
-XR1N AN S1N VSS resistor_100k
-
-* LPSC-DAC; its P output feeds the N summing node so that a one subtracts
+* input and LPSC-DAC on one low-pass node
+* R0 brings the input to the LP node, where C_s delivers its charge, so the two
+* meet through R0 and R_eq = T_s/C_s alone and the DC gain is 1/(R0 C_s f_s).
+* The loop holds the LP node at the summing nodes' DC level, and R1 and R carry
+* only what is left over, filtered by C_lp. The DAC's P output meets the N input
+* so that a one subtracts.
+XR0P VINP LPN VSS resistor_100k             $ R0 = R_eq at nominal
+XR0N VINN LPP VSS resistor_100k
+XCLINA LPN LPP cap_cmim w=46u l=46u          $ with the DAC's four units, 25.4 pF between the lines
+XCLINB LPN LPP cap_cmim w=46u l=46u
+XCLINC LPP LPN cap_cmim w=46u l=46u          $ half the units reversed so both lines see the same plate parasitics
+XCLIND LPP LPN cap_cmim w=46u l=46u
+XR1P LPN S1P VSS resistor_100k              $ R1 || R = 50 kOhm: input and DAC reach s1 as through 2R
+XR1N LPP S1N VSS resistor_100k
 XDAC VDD VSS VREFP VREFN VCM PHI1P PHI1PB PHI1N PHI1NB PHI2 PHI2B LPP LPN lpsc_dac
-XRP LPP S1N VSS resistor_100k               $ R = 100 kOhm, tau = R C_lp,se = 2.55 us
+XRP LPP S1N VSS resistor_100k
 XRN LPN S1P VSS resistor_100k
 
 * resonator feedback from integrator 2, cross-coupled for negative feedback
@@ -77,8 +80,6 @@ XPB VDD VSS VCM PILOT TRIM_EN PHI1 PHI1B PHI2 PHI2B T0 T1 T2 T3 T0B T1B T2B T3B 
 * wiring inside the resistor chains has no net here and is left out.
 XWS1P S1P VSS cparasitic c=408f
 XWS1N S1N VSS cparasitic c=418f
-XWAP AP VSS cparasitic c=164f
-XWAN AN VSS cparasitic c=163f
 XWXP XP VSS cparasitic c=195f
 XWXN XN VSS cparasitic c=215f
 XWV1P V1P VSS cparasitic c=2f

@@ -3,9 +3,9 @@
 * Every switch is the same transmission gate, sized for 2.5 kOhm at mid-rail
 * at ss, 1.08 V, -40 C (L = 0.4 um gives the lowest threshold there). The
 * bottom plate of each C_s sits on VCM, so its substrate parasitic is never
-* switched. The top plate, switch junctions and charge injection add about
-* 84 fF to every packet, so C_s is drawn at 1.916 pF and each side delivers
-* the charge of 2.0 pF at tt.
+* switched. The top plate's wiring, switch junctions and charge injection add
+* about 167 fF to every packet, so C_s is drawn at 1.833 pF and each side
+* delivers the charge of 2.0 pF at tt (R C_s f_s = 1 with the 100 kOhm unit).
 .subckt lpsc_dac VDD VSS VREFP VREFN VCM PHI1P PHI1PB PHI1N PHI1NB PHI2 PHI2B LPP LPN
 
 * P side: phi1_pos to VREFP, phi1_neg to VREFN, phi2 to LPP
@@ -25,8 +25,8 @@ XN6 LPN PHI2 TOPN VSS sg13_lv_nmos w=8u l=0.4u ng=4 ad=1.52p as=2.12p pd=9.52u p
 XP6 LPN PHI2B TOPN VDD sg13_lv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=17.5u ps=26.1u
 
 * C_s, top plate switched
-XCSP TOPP VCM cap_cmim w=35.69u l=35.69u
-XCSN TOPN VCM cap_cmim w=35.69u l=35.69u
+XCSP TOPP VCM cap_cmim w=34.9u l=34.9u
+XCSN TOPN VCM cap_cmim w=34.9u l=34.9u
 
 * C_lp, 12.7 pF as four 3.175 pF units, top plates split between the lines
 XCL1 LPP LPN cap_cmim w=45.95u l=45.95u
@@ -35,10 +35,11 @@ XCL3 LPP LPN cap_cmim w=45.95u l=45.95u
 XCL4 LPN LPP cap_cmim w=45.95u l=45.95u
 
 * wire loads as drawn in integrator 1 (Magic's extraction, make layout pex of
-* 2026-12-21), couplings included. Each top plate has 80 fF, about a third of
-* it to its LP line, and all of it samples the reference with C_s.
-XCW1 TOPP VSS cparasitic c=80f
-XCW2 TOPN VSS cparasitic c=80f
-XCW3 LPP VSS cparasitic c=164f
-XCW4 LPN VSS cparasitic c=166f
+* 2026-12-22), couplings included. Each top plate has 78 fF, about a third of
+* it to its LP line, and all of it samples the reference with C_s. The LP
+* lines carry the input's wiring too.
+XCW1 TOPP VSS cparasitic c=78f
+XCW2 TOPN VSS cparasitic c=78f
+XCW3 LPP VSS cparasitic c=250f
+XCW4 LPN VSS cparasitic c=253f
 .ends lpsc_dac

@@ -751,3 +751,66 @@ step guard, make check on a clean clone, 2026-12-21) cm2 settles at 7.83,
 10 to 12.5 mV about VCM from 11 us on and cmfb2_startup reads 24.03 us. From
 the low common-mode state at ss_cold OTA2's common mode still rings for 11.65
 us (ota_recover). Both stay open.
+
+DC gain against the ideal line
+------------------------------
+The ones-density rows had been judged against the loop's charge-balance line,
+(2d − 1)(VREFP − VREFN) = V_in·(R + R_eq)/R_in with R_eq = T_s/C_s and
+R_in = R0 + R1 = 2R, and not against the specification's line, whose gain is
+1/(R·C_s·f_s). Measured from the specification's line, the drawn design missed
+the 2 %FS row at three corners (modulator_dc on the drawn integrator 1,
+`signoff sim`, 2026-12-22):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input
+     - From the specification's line
+     - From the charge-balance line
+   * - tt, +0.5 FS
+     - 1.00 %FS
+     - 0.03 %FS
+   * - tt, −0.5 FS
+     - 1.04 %FS
+     - 0.00 %FS
+   * - ss_cold, +0.5 FS
+     - 5.54 %FS
+     - 0.36 %FS
+   * - ss_hot, −0.5 FS
+     - 6.63 %FS
+     - 0.29 %FS
+   * - ff_hot, +0.5 FS
+     - 3.70 %FS
+     - 0.43 %FS
+
+At DC the DAC path was R in series with R_eq and the input path two rppd
+units, so the gain (1 + R_eq/R)/2 moved with R·C_s·f_s only half as much as
+R_eq/R does, over products of 0.86 to 1.27 at the corners. At tt the product
+was 1.04, because C_s had been drawn at 1.916 pF for 2.0 pF with its switch
+junctions, before the drawn top-plate wiring (80 fF each) was added to the
+schematic.
+
+The input now joins the DAC at its low-pass node. R0 runs from each input pin
+to the LP line that the opposite DAC half feeds, and the four C_lp,in units
+became four more C_lp units, 25.4 pF between the lines. R1 and R, both from
+that line to the summing node, are now in parallel. The loop holds LP at the
+summing nodes' DC level, so the input current through R0 balances the DAC's
+charge per period, and the DC gain is R_eq/R0 = 1/(R0·C_s·f_s) at any R·C_s·f_s.
+The integrator still sees 50 kOhm from its summing node and the DAC current
+of (VREFP − VREFN)/2R at nominal, and the loop study with the drawn R2, C_A,
+Rg and Rz gives H_inf = 2.06 and −71.0 dB in-band NTF power (model), against
+2.04 and −71.0 dB before. C_s is drawn at 1.833 pF (34.9 um square), and
+modulator_dc's replica measures 1.997 pF at tt, so R·C_s·f_s = 0.999. In the
+layout the change joins the two nets and shrinks C_s, and the block shrank from
+643 440 to 632 900 um². After the change (same benches, 2026-12-22): 0.04 %FS
+at tt +0.5 FS, 0.28 %FS at ss_hot −0.5 FS, 0.47 %FS at ff_hot +0.5 FS, and
+0.33 %FS at +0.5 FS with ff_hot's supply at 1.08 V, a crossing of the ranges;
+OTA1's loop on the extracted block 69.4, 65.3, 77.5 and 72.3 deg as before;
+the input noise estimate at ss_hot 48.0 uVrms (extracted), against 45.5
+before.
+
+The input near f_s ± 50 kHz now reaches C_s through the LP node and is sampled
+there, about 44 dB down (estimate, not simulated). Untrimmed at R·C = 0.81 and
+code 7, the loop study's v2 now peaks at 1.15 V over the amplitude sweep,
+against 0.74 V before, and is printed as unstable by its 1 V criterion, with
+67.7 dB peak SQNR; with the trimmed code it peaks at 0.42 V.

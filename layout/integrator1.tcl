@@ -311,23 +311,22 @@ proc place_rows {} {
 # DAC channels and trunks
 
 # The top plates swing between the references and the low-pass nodes every
-# period, so any capacitance from a top plate to the other half, or from one
-# low-pass node to the other half's input node, moves charge across and shows
-# up as gain error. These nets take an explicit order in their channels and
-# among the trunks. Of them, only a pair that is joined anyway (a top plate
-# and its own low-pass node, the ends of R1, R, C_lp,in or C_lp) sits side by
-# side, VSS shields separate the rest and a blank slot (-) leaves room beside
+# period, so any capacitance from a top plate to the other half moves charge
+# across and shows up as gain error. These nets take an explicit order in
+# their channels and among the trunks. Of them, only a pair that is joined
+# anyway (a top plate and its own low-pass node, the ends of R1, R or C_lp)
+# sits side by side, VSS shields separate the rest and a blank slot (-) leaves room beside
 # a long track. VSS runs the whole row in these channels and joins every VSS
 # trunk.
 # The P and N tracks of a pair run to the same far end, so both halves carry
 # the same wiring capacitance.
-set order(clp) {VSS - AP AN - VSS - LPP TOPP - VSS - TOPN LPN - VSS}
+set order(clp) {VSS - LPP TOPP - VSS - TOPN LPN - VSS}
 foreach r {dacn dacp} { set order($r) {VSS LPP TOPP VSS TOPN LPN VSS} }
-set order(res) {VSS AN S1N LPP LPN S1P AP VSS}
-array set partner {AP AN AN AP LPP LPN LPN LPP TOPP TOPN TOPN TOPP}
+set order(res) {VSS S1N LPP LPN S1P VSS}
+array set partner {LPP LPN LPN LPP TOPP TOPN TOPN TOPP}
 
 # trunks, inner to outer
-set trunks {VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS}
+set trunks {VSS - S1N S1P - VSS TOPN LPN VSS LPP TOPP VSS}
 
 # CMFB channels and trunks
 
@@ -444,7 +443,7 @@ res_cell dev_rc 25.01 5
 
 cap_cell dev_c46 46.0
 cap_cell dev_clp 45.95
-cap_cell dev_cs 35.69
+cap_cell dev_cs 34.9
 cap_cell dev_cc 44.7
 cap_cell dev_cm 14.14
 cap_cell dev_csw 11.55
@@ -495,7 +494,7 @@ mos_cell dev_toffp sg13_lv_pmos 0.3 0.4 1
 
 # rows, bottom to top
 
-# C_lp,in and C_lp interleaved, the C_s pair at the centre
+# the eight C_lp units, the C_s pair at the centre
 row clp c 2.0 \
     clina dev_c46 cl1 dev_clp clinc dev_c46 cl2 dev_clp csp dev_cs \
     csn dev_cs cl3 dev_clp clinb dev_c46 cl4 dev_clp clind dev_c46
@@ -577,11 +576,9 @@ row occ c 2.0 \
 
 # nets
 
-# input low-pass filter
+# inputs
 net VINP {r0p a}
 net VINN {r0n a}
-net AP {r0p b} {r1p a} {clina t} {clinb t} {clinc b} {clind b}
-net AN {r0n b} {r1n a} {clina b} {clinb b} {clinc t} {clind t}
 
 # summing nodes
 net S1P {r1p b} {rn b} {rgnb b} {m1na g} {m1nb g} {cfp t} {tpo0 b} {tpo1 b} {tpo2 b} {tpo3 b} \
@@ -590,8 +587,10 @@ net S1N {r1n b} {rp b} {rgpb b} {m1pa g} {m1pb g} {cfn t} {tno0 b} {tno1 b} {tno
     {tnq0 b} {tnq1 b} {tnq2 b} {tnq3 b}
 
 # DAC
-net LPP {rp a} {cl1 t} {cl3 t} {cl2 b} {cl4 b} {dn3 b} {dp3 b}
-net LPN {rn a} {cl2 t} {cl4 t} {cl1 b} {cl3 b} {dn6 b} {dp6 b}
+net LPP {rp a} {cl1 t} {cl3 t} {cl2 b} {cl4 b} {dn3 b} {dp3 b} \
+    {r0n b} {r1n a} {clina b} {clinb b} {clinc t} {clind t}
+net LPN {rn a} {cl2 t} {cl4 t} {cl1 b} {cl3 b} {dn6 b} {dp6 b} \
+    {r0p b} {r1p a} {clina t} {clinb t} {clinc b} {clind b}
 net TOPP {csp t} {dn1 b} {dp1 b} {dn2 b} {dp2 b} {dn3 a} {dp3 a}
 net TOPN {csn t} {dn4 b} {dp4 b} {dn5 b} {dp5 b} {dn6 a} {dp6 a}
 net VREFP {dn1 a} {dp1 a} {dn5 a} {dp5 a}

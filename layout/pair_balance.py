@@ -10,7 +10,7 @@ from collections import defaultdict
 # is each of the DAC's phase lines, because each drives a switch on both
 # halves.
 PAIRS = [
-    ("VINP", "VINN"), ("ap", "an"), ("lpp", "lpn"), ("xdac_topp", "xdac_topn"),
+    ("VINP", "VINN"), ("lpp", "lpn"), ("xdac_topp", "xdac_topn"),
     ("VREFP", "VREFN"), ("S1P", "S1N"), ("xp", "xn"), ("V1P", "V1N"), ("V2P", "V2N"),
     ("xrgp_mid", "xrgn_mid"), ("O1P", "O1N"), ("xota_gp", "xota_gn"),
     ("xota_ccp", "xota_ccn"), ("xota_sinkp", "xota_sinkn"),

@@ -3,22 +3,13 @@
 FULL_SCALE_V = 0.5
 
 
-def charge_balance_gain(r_ohm, cs_f, rin_ohm, fs_hz):
-    """Gain of the charge-balance line, (R + R_eq)/R_in with R_eq = 1/(C_s f_s).
-
-    With the DAC's R in series with the switched capacitor's equivalent
-    resistor, the input current V_in/R_in balances the average DAC current
-    (2d - 1)(VREFP - VREFN)/(R + R_eq). With R_in = 2R this gain moves with
-    R C_s f_s only half as much as the ideal line's.
-    """
-    return (r_ohm + 1.0 / (cs_f * fs_hz)) / rin_ohm
-
-
 def line_gain(r_ohm, cs_f, fs_hz):
     """Gain of the ideal line, 1/(R C_s f_s).
 
     A DAC that delivers C_s (VREFP - VREFN) per period, balanced against an
     input current V_in/R, gives (2d - 1)(VREFP - VREFN) = V_in/(R C_s f_s).
+    In Lucimo R is R0, and both meet at the LP node, which the loop holds at
+    the summing nodes' DC level.
     """
     return 1.0 / (r_ohm * cs_f * fs_hz)
 

@@ -19,15 +19,14 @@ import loop_design as study  # noqa: E402
 from lucimo.density import (  # noqa: E402
     conserved_weights, corrected_density, ones_density, read_waveform, sample_bits,
 )
-from lucimo.lines import charge_balance_gain, dc_error_pct, line_gain  # noqa: E402
+from lucimo.lines import dc_error_pct, line_gain  # noqa: E402
 
 SETUP_KEYS = (
-    "vdd", "vin_v", "vrefp_v", "vrefn_v", "r_ohm", "cs_f", "rin_ohm",
-    "fs_hz", "t_start_s", "periods", "t_sample_s", "code",
+    "vdd", "vin_v", "vrefp_v", "vrefn_v", "r_ohm", "cs_f", "fs_hz", "t_start_s", "periods", "t_sample_s", "code",
 )
 
 # the bench's differential states, in the order of the loop study's LOOP_STATES
-STATE_NAMES = ("a", "lp", "q", "v1", "v2")
+STATE_NAMES = ("lp", "q", "v1", "v2")
 
 # the loop as drawn: R2, C_A, the Rg tee's equivalent and Rz
 DRAWN_LOOP = study.Loop(r2=136.3e3, ca=3.83e-12, rg=13.1e6, rz=115.6e3)
@@ -51,7 +50,7 @@ def read_setup(path):
     missing = [key for key in SETUP_KEYS if key not in setup]
     if missing:
         raise ValueError(f"{path}: missing {', '.join(missing)}")
-    for key in ("vdd", "r_ohm", "cs_f", "rin_ohm", "fs_hz"):
+    for key in ("vdd", "r_ohm", "cs_f", "fs_hz"):
         if not setup[key] > 0:
             raise ValueError(f"{path}: {key} must be positive, got {setup[key]}")
     for key, top in (("periods", None), ("code", 15)):
@@ -126,12 +125,10 @@ def measure(folder):
 
     vref = setup["vrefp_v"] - setup["vrefn_v"]
     ideal = line_gain(setup["r_ohm"], setup["cs_f"], fs)
-    balance = charge_balance_gain(setup["r_ohm"], setup["cs_f"], setup["rin_ohm"], fs)
     return {
         "density": density,
         "window_density": window,
         "error_pct": dc_error_pct(density, setup["vin_v"], vref, ideal),
-        "balance_error_pct": dc_error_pct(density, setup["vin_v"], vref, balance),
     }
 
 
@@ -152,7 +149,6 @@ def main(argv=None):
     print(f"density = {figures['density']:.6f}")
     print(f"window_density = {figures['window_density']:.6f}")
     print(f"error_pct = {figures['error_pct']:.4f}")
-    print(f"balance_error_pct = {figures['balance_error_pct']:.4f}")
     return 0
 
 

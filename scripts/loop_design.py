@@ -30,12 +30,12 @@ VREF = 0.7
 FULL_SCALE = 0.5
 VDD = 1.2
 
-# Passives fixed by the noise sizing (per side; C_lp and C_lp,in are between the lines)
+# Passives fixed by the noise sizing (per side; C_lp is between the lines)
+# R0 takes the input to the LP node, and R1 and R join that node to s1.
 R = 100e3
 R0 = R1 = R
 CS = 2.0e-12
-CLP_DIFF = 12.7e-12
-CLP_IN_DIFF = 12.7e-12
+CLP_DIFF = 25.4e-12
 C1_NOMINAL = 8.0e-12
 C2_NOMINAL = 2.0e-12
 TAU_C_FIRST = 1.27e-6
@@ -65,8 +65,8 @@ AMPLITUDES_DBFS = np.arange(-10.0, 0.5, 1.0)
 SEED = 20261220
 
 # State vector
-STATE_INDEX = {name: index for index, name in enumerate(["A", "LP", "Q", "V1", "V2", "COS", "SIN", "PILOT", "J"])}
-A, LP, Q, V1, V2, COS, SIN, PILOT, J = STATE_INDEX.values()
+STATE_INDEX = {name: index for index, name in enumerate(["LP", "Q", "V1", "V2", "COS", "SIN", "PILOT", "J"])}
+LP, Q, V1, V2, COS, SIN, PILOT, J = STATE_INDEX.values()
 STATES = len(STATE_INDEX)
 
 
@@ -131,7 +131,7 @@ def synthesize_ntf(osr, h_inf):
 
 @dataclasses.dataclass
 class Loop:
-    """Per-side values; C_lp and C_lp,in are held here as their per-side equivalents."""
+    """Per-side values; C_lp is held here as its per-side equivalent."""
 
     r2: float
     ca: float
@@ -143,7 +143,6 @@ class Loop:
     r: float = R
     cs: float = CS
     clp: float = 2 * CLP_DIFF
-    clp_in: float = 2 * CLP_IN_DIFF
     c1: float = C1_NOMINAL
     rp: float = 1 / (TRIM_TARGET * C_REPLICA * FS)
     crep: float = C_REPLICA
@@ -165,7 +164,7 @@ class Loop:
             r0=self.r0 * r_scale, r1=self.r1 * r_scale, r=self.r * r_scale,
             rz=self.rz * r_scale, r2=self.r2 * r_scale, rg=self.rg * r_scale, rp=self.rp * r_scale,
             rj=self.rj * r_scale,
-            cs=self.cs * c_scale, clp=self.clp * c_scale, clp_in=self.clp_in * c_scale,
+            cs=self.cs * c_scale, clp=self.clp * c_scale,
             c1=self.c1 * c_scale * trim, c2=self.c2 * c_scale * trim, ca=self.ca * c_scale,
             crep=self.crep * c_scale * trim, cj=self.cj * c_scale,
             gbw=self.gbw if gbw is None else gbw, trim=pilot,
@@ -190,7 +189,7 @@ def state_equations(loop, phi2, tone_hz=0.0):
         return vector
 
     conductance = 1 / loop.r1 + 1 / loop.r + 1 / loop.rg + 1 / loop.rz
-    s1_terms = row(A=1 / loop.r1, LP=1 / loop.r, V2=-1 / loop.rg, Q=1 / loop.rz, V1=1 / loop.rz)
+    s1_terms = row(LP=1 / loop.r1 + 1 / loop.r, V2=-1 / loop.rg, Q=1 / loop.rz, V1=1 / loop.rz)
     if loop.trim:
         conductance += 1 / loop.rj
         s1_terms += row(J=1 / loop.rj)
@@ -199,8 +198,7 @@ def state_equations(loop, phi2, tone_hz=0.0):
     lp_capacitance = loop.clp + (loop.cs if phi2 else 0.0)
 
     matrix = np.zeros((STATES, STATES))
-    matrix[A] = ((vin - row(A=1)) / loop.r0 - (row(A=1) - s1) / loop.r1) / loop.clp_in
-    matrix[LP] = -(row(LP=1) - s1) / loop.r / lp_capacitance
+    matrix[LP] = ((vin - row(LP=1)) / loop.r0 - (row(LP=1) - s1) * (1 / loop.r1 + 1 / loop.r)) / lp_capacitance
     matrix[Q] = (s1 - row(Q=1, V1=1)) / loop.rz / loop.c1
     matrix[V1] = -2 * np.pi * loop.gbw * s1
     matrix[V2] = -(row(V1=1) / loop.r2 + loop.ca * matrix[V1]) / loop.c2
@@ -242,15 +240,21 @@ def period_map(loop, tone_hz=0.0):
     return share @ redistribution @ idle @ carry, share @ kick
 
 
+def lp_resistance(loop):
+    """The LP node's resistance to AC ground: R0 to the input, R1 and R to s1."""
+    return 1 / (1 / loop.r0 + 1 / loop.r1 + 1 / loop.r)
+
+
 def lpsc_pole(loop):
-    """(1 - alpha) gamma of equations 3, 4 and 7."""
+    """(1 - alpha) gamma of equations 3, 4 and 7, with the LP node's resistance for R."""
     alpha = loop.cs / (loop.cs + loop.clp)
     t_on = PHI2_LENGTH
-    gamma = np.exp(-(TS - t_on) / (loop.r * loop.clp)) * np.exp(-t_on / (loop.r * (loop.cs + loop.clp)))
+    r_lp = lp_resistance(loop)
+    gamma = np.exp(-(TS - t_on) / (r_lp * loop.clp)) * np.exp(-t_on / (r_lp * (loop.cs + loop.clp)))
     return alpha, gamma, (1 - alpha) * gamma
 
 
-LOOP_STATES = [A, LP, Q, V1, V2]
+LOOP_STATES = [LP, Q, V1, V2]
 
 
 def linear_ntf(loop, scale):
@@ -427,8 +431,9 @@ def report_lpsc(loop):
     r_eq = TS / loop.cs
     print("LPSC-DAC")
     print(f"  alpha = {alpha:.4f}, gamma = {gamma:.4f}, discrete-time pole (1 - alpha) gamma = {pole:.4f}")
-    print(f"  tau = {tau * 1e6:.3f} us (equation 8), and equation 13 would put tau_c at "
-          f"tau R_eq/(R + R_eq) = {tau * r_eq / (loop.r + r_eq) * 1e6:.3f} us")
+    r_lp = lp_resistance(loop)
+    print(f"  tau = {tau * 1e6:.3f} us (equation 8, R0 || R1 || R = {engineering(r_lp, 'Ohm')} for R), and equation 13")
+    print(f"  would put tau_c at tau R_eq/(R + R_eq) = {tau * r_eq / (r_lp + r_eq) * 1e6:.3f} us")
     print()
 
 
@@ -458,11 +463,10 @@ def report_components(design):
     source = 1 / (1 / design.r1 + 1 / design.r + 1 / design.rg)
     beta = source / (source + design.rz)
     rows = [
-        ["R0, R1", engineering(design.r0, "Ohm"), "R_in = R0 + R1 = R + R_eq"],
-        ["R", engineering(design.r, "Ohm"), "LP node to s1"],
+        ["R0", engineering(design.r0, "Ohm"), "input to the LP node, DC gain R_eq/R0"],
+        ["R1, R", engineering(design.r, "Ohm"), "LP node to s1, in parallel"],
         ["C_s", engineering(design.cs, "F"), f"R_eq = T_s/C_s = {engineering(TS / design.cs, 'Ohm')}"],
-        ["C_lp", engineering(CLP_DIFF, "F"), "between the lines"],
-        ["C_lp,in", engineering(CLP_IN_DIFF, "F"), "between the lines, matches the LPSC pole"],
+        ["C_lp", engineering(CLP_DIFF, "F"), "between the lines, input and DAC"],
         ["C1 fixed", engineering(BANK_FIXED * design.c1, "F"), f"nominal total {engineering(design.c1, 'F')}"],
         ["bank1 unit", engineering(BANK_STEP * design.c1, "F"), "binary, 1, 2, 4 and 8 units"],
         ["Rz", engineering(design.rz, "Ohm"),

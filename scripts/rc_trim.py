@@ -19,7 +19,8 @@ FS = 5e6
 CODES = range(16)
 BANKS = ("one", "two")
 
-# design values: R_in = R0 + R1 and C1 of integrator 1, R2 and C2 of integrator 2
+# design values: R_in (2R, as the input and the DAC reach s1 at nominal) and C1
+# of integrator 1, R2 and C2 of integrator 2
 RIN_NOM = 200e3
 C1_NOM = 8e-12
 R2_NOM = 136.3e3

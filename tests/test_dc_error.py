@@ -41,21 +41,19 @@ def run(folder):
     return result, figures
 
 
-def test_nominal_stream_on_both_lines(tmp_path):
+def test_nominal_stream_on_the_line(tmp_path):
     result, figures = run(run_folder("dc_nominal", tmp_path))
     assert result.returncode == 0, result.stderr
     assert figures["density"] == pytest.approx(0.75, abs=1e-6)
     assert figures["error_pct"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["balance_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_wcs_stream_off_the_ideal_line(tmp_path):
-    # 0.383258 V is the charge-balance input for d = 0.75 at R, C_s +10%;
-    # the ideal line needs 0.35 V x 1.21 = 0.4235 V, 8.048% of 0.5 V further.
+def test_wcs_stream_off_the_line(tmp_path):
+    # With R and C_s both 10% high, d = 0.75 needs 0.35 V x 1.21 = 0.4235 V on
+    # the line; the case applies 0.383258 V, 8.048% of 0.5 V short.
     result, figures = run(run_folder("dc_wcs", tmp_path))
     assert result.returncode == 0, result.stderr
     assert figures["error_pct"] == pytest.approx(8.048, abs=2e-3)
-    assert figures["balance_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
 
 @pytest.mark.parametrize("missing", ["dc_setup.txt", "dout.data", "states.data"])
@@ -76,10 +74,10 @@ def test_garbled_setup_fails(tmp_path):
 def test_missing_key_fails(tmp_path):
     run_folder("dc_nominal", tmp_path, setup=False)
     lines = (CASES / "dc_nominal" / "dc_setup.txt").read_text().splitlines()
-    (tmp_path / "dc_setup.txt").write_text("\n".join(l for l in lines if not l.startswith("rin_ohm")))
+    (tmp_path / "dc_setup.txt").write_text("\n".join(l for l in lines if not l.startswith("r_ohm")))
     result, _ = run(tmp_path)
     assert result.returncode != 0
-    assert "rin_ohm" in result.stderr
+    assert "r_ohm" in result.stderr
 
 
 def test_garbled_waveform_fails(tmp_path):
@@ -151,13 +149,13 @@ def model_run(folder, xin, settle=4, periods=32, long_periods=20000):
             stream.write(f" {edge + 26e-9:.9e} {level:.3f}\n")
         stream.write(f" {edges[-1] + 200e-9:.9e} {level:.3f}\n")
     with (folder / "states.data").open("w") as stream:
-        stream.write("time a lp q v1 v2\n")
+        stream.write("time lp q v1 v2\n")
         for edge, row in zip(edges, states):
             if edge > 0:
                 stream.write(" ".join(f"{value:.9e}" for value in (edge, *row)) + "\n")
     (folder / "dc_setup.txt").write_text(
         f"vdd = {vdd}\nvin_v = {xin * study.FULL_SCALE}\nvrefp_v = 0.85\nvrefn_v = 0.15\n"
-        f"r_ohm = 100e3\ncs_f = 2e-12\nrin_ohm = 200e3\nfs_hz = {fs}\nt_start_s = {t_start}\n"
+        f"r_ohm = 100e3\ncs_f = 2e-12\nfs_hz = {fs}\nt_start_s = {t_start}\n"
         f"periods = {periods}\nt_sample_s = 125e-9\ncode = 6\n"
     )
     return long_density
@@ -195,7 +193,7 @@ def test_garbled_states_fail(tmp_path):
 
 
 @pytest.mark.parametrize("name, before, after, message", [
-    ("states.data", "time a lp q v1 v2", "time a lp x v1 v2", "no column q"),
+    ("states.data", "time lp q v1 v2", "time lp x v1 v2", "no column q"),
     ("dc_setup.txt", "code = 6", "code = 16", "code must be"),
 ])
 def test_edited_input_fails(tmp_path, name, before, after, message):

@@ -1,22 +1,18 @@
 import pytest
 
-from lucimo.lines import charge_balance_gain, dc_error_pct, ideal_density, line_gain, line_input
+from lucimo.lines import dc_error_pct, ideal_density, line_gain, line_input
 
 FS = 5e6
 
 
-def test_lines_agree_at_nominal():
-    assert charge_balance_gain(100e3, 2e-12, 200e3, FS) == pytest.approx(1.0)
+def test_line_at_nominal():
     assert line_gain(100e3, 2e-12, FS) == pytest.approx(1.0)
 
 
-def test_lines_at_wcs_corner():
-    # R and C_s both 10% high: R_eq = 90.909 kOhm, R_in = 220 kOhm.
-    balance = charge_balance_gain(110e3, 2.2e-12, 220e3, FS)
-    switched = line_gain(110e3, 2.2e-12, FS)
-    assert balance == pytest.approx(200909.09 / 220e3, rel=1e-6)
-    assert switched == pytest.approx(1 / 1.21, rel=1e-9)
-    assert balance == pytest.approx((1 + switched) / 2, rel=1e-9)
+def test_line_at_wcs_corner():
+    # R and C_s both 10% high: R C_s f_s = 1.21.
+    assert line_gain(110e3, 2.2e-12, FS) == pytest.approx(1 / 1.21, rel=1e-9)
+    assert line_gain(90e3, 2.2e-12, FS) == pytest.approx(1 / 0.99, rel=1e-9)
 
 
 def test_density_on_the_line():
@@ -27,11 +23,8 @@ def test_density_on_the_line():
 
 
 def test_error_at_hand_computed_point():
-    balance = charge_balance_gain(110e3, 2.2e-12, 220e3, FS)
-    # 0.35 V / 0.913223 = 0.383258 V needed, 0.35 V applied: 6.652% of 0.5 V.
-    assert dc_error_pct(0.75, 0.35, 0.7, balance) == pytest.approx(6.6516, abs=1e-3)
-    # Specification's form: 0.35 V * 1.21 = 0.4235 V needed.
-    assert dc_error_pct(0.75, 0.35, 0.7, 1 / 1.21) == pytest.approx(14.7, abs=1e-6)
+    # 0.35 V * 1.21 = 0.4235 V needed on the line, 0.35 V applied: 14.7% of 0.5 V.
+    assert dc_error_pct(0.75, 0.35, 0.7, line_gain(110e3, 2.2e-12, FS)) == pytest.approx(14.7, abs=1e-6)
 
 
 def test_error_catches_sign_and_scale():

@@ -6,19 +6,30 @@ samples at 5 MHz from a 20 MHz clock and converts a ±0.5 V differential input
 in a 50 kHz band (OSR 50), from 1.08 to 1.32 V and -40 to 125 C. Its first
 integrator takes feedback through a low-pass filtering switched-capacitor DAC
 (LPSC-DAC), whose discrete-time pole is cancelled by a compensating zero in the
-loop and matched by a low-pass filter at the input, as in "Low-Pass Filtering
-SC-DAC for Reduced Jitter and Slewing Requirements on CTSDMs", sections II and
-III. One 4-bit code trims both integrators' RC products.
+loop, as in "Low-Pass Filtering SC-DAC for Reduced Jitter and Slewing
+Requirements on CTSDMs", sections II and III. The input joins the DAC at its
+low-pass node (LP) through R0, so the input filter that the paper matches to
+the DAC's pole is that very pole, and the DC gain is 1/(R0·C_s·f_s) at every
+corner. One 4-bit code trims both integrators' RC products.
 
 ```
-            R0        R1
- VINP/N --/\/\--+---/\/\--+---------[ OTA1, C1 + bank1, Rz ]--- v1 ---[ R2 || C_A, OTA2, C2 + bank2 ]--- v2 ---[ StrongARM + SR latch ]
-                |         |                  ^                                                   |                    |
-           C_lp,in        +--/\/\-- LP ------+                  Rg (T network) back to OTA1 ------+                    | CMPQ
-                             R      |                                                                                  v
-                                C_lp + C_s: phi1 to VREFP/VREFN by the bit, phi2 onto LP          lucimo_clkgen (SystemVerilog)
-                                                                                   CLK 20 MHz -> strobe, phi1, phi1_pos, phi1_neg, phi2, pilot, DOUT
+            R0               R1 || R
+ VINP/N --/\/\--+-- LP --+--/\/\--+------[ OTA1, C1 + bank1, Rz ]--- v1 ---[ R2 || C_A, OTA2, C2 + bank2 ]--- v2 ---[ StrongARM + SR latch ]
+                |        |        |                                                               |                    |
+              C_lp      C_s       +-------------------- Rg (T network) back to OTA1 -------------+                    | CMPQ
+                 phi1 to VREFP/VREFN by the bit, phi2 onto LP                                                          v
+                                                                                                 lucimo_clkgen (SystemVerilog)
+                                                                   CLK 20 MHz -> strobe, phi1, phi1_pos, phi1_neg, phi2, pilot, DOUT
 ```
+
+The loop holds LP at the summing nodes' DC level, so the input current through
+R0 balances the DAC's charge of C_s·(VREFP − VREFN) per period, and R1 and R in
+parallel carry only the filtered difference to OTA1. C_s is drawn so that each
+side delivers the charge of 2.0 pF with its wiring, which puts R0·C_s·f_s at 1
+at tt. Note that the input reaches C_s through LP, so input content near
+f_s ± 50 kHz is sampled there after the R0–C_lp pole, about 44 dB down
+(C_s/(2π·C_lp,se) with C_lp,se = 50.8 pF per side, an estimate that was not
+simulated).
 
 ## Pins
 
@@ -61,16 +72,15 @@ in signoff/pending.
 | trim_mode_swing, our own (≤ 250 mV) | 140 | — | — | — | — |
 | ota_recovery, our own (≤ 10 µs) | 7.9 | 11.7, not met | 5.7 | 4.9 | — |
 
-The DC error is judged against the charge-balance line of the corner's R and
-C_s, and the distance from the specification's 1/(R·C_s·f_s) line is printed
-beside it (design review, R7). modulator_dc reads 24 periods after a 4-period
-settle, and scripts/dc_error.py corrects their triangular-window density by
-the charge that the loop filter still holds at the window's ends (the loop
-study's conserved charge, lucimo/density.py). On the loop study's model that
-record resolves the DC error to 0.10 to 0.15 %FS (doc/dc_record.txt). A run
-of 528 periods at tt +0.5 FS gave 0.2554 %FS, and its 24-period windows
-spread by 0.11 %FS about it (design failure log, whole-modulator record
-cost).
+The DC error is judged against the specification's line, whose gain is
+1/(R·C_s·f_s) with the R and C_s of the corner. modulator_dc measures both at
+the corner, R on a replica of the 100 kOhm unit and C_s as a replica DAC's
+charge from VREFP per period over VREFP − VCM. It reads 24 periods after a
+4-period settle, and scripts/dc_error.py corrects their triangular-window
+density by the charge that the loop filter still holds at the window's ends
+(the loop study's conserved charge, lucimo/density.py). On the loop study's
+model that record resolves the DC error to 0.09 to 0.13 %FS
+(doc/dc_record.txt). LONG_RUN_SENTENCE
 
 The crossings of the specification's ranges (signoff/crossings.toml, every
 block on its schematic, integrator 1 with its drawn wire loads) hold the block

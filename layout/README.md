@@ -29,7 +29,7 @@ plate to the right on TopMetal1.
 
 | Rows, bottom to top | Devices |
 |---|---|
-| clp | C_lp,in, C_lp and the C_s pair |
+| clp | the eight C_lp units and the C_s pair |
 | dacn, dacp | DAC transmission gates |
 | res | R0, R1, R, Rz, the tees' 89.9 kOhm shunts, the bridge's resistors |
 | rg | 1 MOhm arms of the tees |
@@ -46,27 +46,27 @@ each span as few rows as possible.
 
 The DAC's top plates, TOPP and TOPN, swing between a reference and their own
 low-pass node every period. Any capacitance from a top plate to the other
-half, or from a low-pass node to the other half's input node, carries charge
-across the halves each period and shows up as a gain error of the whole
-modulator. Capacitance to a fixed net, or between a top plate and its own
-low-pass node, only adds to C_s. In the four channels that these nets share,
-and among their trunks, tracks therefore follow a fixed order (`order` and
-`trunks` in `integrator1.tcl`) rather than the net order. A DAC or low-pass
-net sits beside only nets that it reaches anyway through R1, R, C_lp,in, C_lp
-or a DAC switch. VSS shields separate the rest and run the whole row, and
+half carries charge across the halves each period and shows up as a gain
+error of the whole modulator. Capacitance to a fixed net, or between a top
+plate and its own low-pass node, only adds to C_s. In the four channels that
+these nets share, and among their trunks, tracks therefore follow a fixed
+order (`order` and `trunks` in `integrator1.tcl`) rather than the net order.
+A DAC or low-pass net sits beside only nets that it reaches anyway through
+R1, R, C_lp or a DAC switch. Each low-pass line also takes the input through
+R0, so its track in the clp channel runs over the whole row. VSS shields separate the rest and run the whole row, and
 blank slots (-) keep the long tracks of the clp channel away from their
 shields. Nets of the channel that are not listed follow in net order.
 
 | Channel or trunks | Order, from the row up or from the block outwards |
 |---|---|
-| clp | VSS - AP AN - VSS - LPP TOPP - VSS - TOPN LPN - VSS |
+| clp | VSS - LPP TOPP - VSS - TOPN LPN - VSS |
 | dacn, dacp | VSS LPP TOPP VSS TOPN LPN VSS |
-| res | VSS AN S1N LPP LPN S1P AP VSS |
-| trunks, after the bridge replica's | VSS - S1N S1P - VSS AP AN VSS TOPN LPN VSS LPP TOPP VSS |
+| res | VSS S1N LPP LPN S1P VSS |
+| trunks, after the bridge replica's | VSS - S1N S1P - VSS TOPN LPN VSS LPP TOPP VSS |
 
 The rows place the two halves' terminals at different distances from the
 trunks (TOPN's switches sit to the right of TOPP's, for example), so the P
-and N tracks of each pair (AP and AN, LPP and LPN, TOPP and TOPN) run to the
+and N tracks of each pair (LPP and LPN, TOPP and TOPN) run to the
 same far end. The N nets sit higher in the clp, dacn and dacp channels and so
 have longer risers, which is made up by placing the DAC's P trunks outside
 the N ones.
@@ -333,7 +333,7 @@ put tt below 5.5.
 |---|---|
 | C1, both sides | 30 units in one 6 by 5 array (`c1_map`). Units mirrored through the centre share a bit, so every bit but bit 0 is centred; the two bit-0 units sit side by side at the centre. A ring of dummy units surrounds it. |
 | Replica banks | Two 3 by 5 blocks left and right of C1's ring (`rep_map`), the P replica on the left and the N replica on the right, each bit centred on its block, with an outer ring of their own dummies |
-| C_lp,in, C_lp, C_s | One row, P and N units mirrored about its centre |
+| C_lp, C_s | One row, P and N units mirrored about its centre |
 | OTA1 input pair | Each device as two halves, crossed over two rows, a dummy at each row end |
 | R0, R1, R, Rz | One row, mirrored about its centre |
 
@@ -371,14 +371,14 @@ extracted netlist replaces.
 ## Results
 
 The figures below come from `signoff run` of signoff/integrator1.toml on the
-extracted block (2026-12-21), and the schematic's phase margins from the CI
+extracted block (2026-12-22), and the schematic's phase margins from the CI
 run of commit 486ba0f.
 
 | Check | Result |
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | match |
-| Area | 643 440 um2 |
+| Area | 632 900 um2 |
 
 OTA1's loop bench (benches/ota1_loop.sp) on the extracted block, against the
 schematic:
@@ -392,32 +392,30 @@ schematic:
 The crossover falls by about a third because the wiring adds to the summing
 nodes. The bridge replica's shields and trunks add about 40 fF of that to S1P
 and S1N. The wiring capacitance below is read from `build/pex/integrator1.spice`,
-the reduced netlist that the benches simulate. A net's total sums every
-capacitor on it, and a pair reads as, for example:
+the reduced netlist that the benches simulate (make pex of 2026-12-22). A
+net's total sums every capacitor on it, and a pair reads as, for example:
 
     awk '/^C/ && (($2==A && $3==B) || ($2==B && $3==A)) {s+=$4} END {print s*1e15}' \
         A=xdac_topp B=xdac_topn build/pex/integrator1.spice
 
 | Net | Extracted, P / N | Estimate |
 |---|---|---|
-| S1P, S1N | 415 / 424 fF, of which 104 fF between them | 30 fF |
-| XP, XN | 188 / 208 fF | 20 fF |
-| AP, AN | 167 / 165 fF | 40 fF |
-| LPP, LPN | 166 / 167 fF | 40 + 10 fF |
-| TOPP, TOPN | 80 / 80 fF | 10 fF |
-| O1P, O1N | 180 / 179 fF, of which 49 fF between them | 10 fF |
-| gp, gn | 130 / 130 fF, of which 41 fF between them | 5 fF |
+| S1P, S1N | 421 / 431 fF, of which 108 fF between them | 30 fF |
+| XP, XN | 195 / 214 fF | 20 fF |
+| LPP, LPN | 253 / 256 fF | 40 + 10 fF, and 40 fF for the input |
+| TOPP, TOPN | 78 / 78 fF | 10 fF |
+| O1P, O1N | 178 / 177 fF, of which 48 fF between them | 10 fF |
+| gp, gn | 129 / 129 fF, of which 40 fF between them | 5 fF |
 
-Between the DAC nets:
+Between the DAC nets, in Magic's extraction before the reduction
+(`build/extracted/integrator1.spice`), which keeps the couplings under 1 fF:
 
 | Pair | Extracted |
 |---|---|
 | TOPP to TOPN | 0.5 fF |
-| TOPP to LPN, TOPN to LPP | 0.3 fF, 0.5 fF |
-| LPP to AN, LPN to AP | 2.1 fF, 2.1 fF |
-| TOPP to LPP, TOPN to LPN | 25.4 fF, 25.3 fF |
-| LPP to LPN | 20.4 fF |
-| AP to AN | 48.7 fF |
+| TOPP to LPN, TOPN to LPP | 0.5 fF, 0.5 fF |
+| TOPP to LPP, TOPN to LPN | 25.0 fF, 24.8 fF |
+| LPP to LPN | 41.0 fF |
 
 Most of the wiring capacitance is the Metal3 tracks and Metal4 trunks that
 run beside each other, or beside a shield, at 1.2 um. Outside the DAC nets
