@@ -1,9 +1,11 @@
-* DC-balanced start: the LP node at its balanced voltage, VCM. Until reset is
+* DC-balanced start: R0's midpoints and the LP node at their balanced voltages,
+* half the input and VCM. Until reset is
 * released, bench servos hold each integrator's differential output at zero and
 * tie each CMFB sense node to its output common mode; they are off from 60 ns.
 * An .ic on the OTA outputs or sense nodes instead leaves the first stages and
 * the CMFB amplifiers unbalanced, and both OTAs slew to a rail at the first step.
-.ic v(xdut.xi1.lpp)=0.5 v(xdut.xi1.lpn)=0.5
+.ic v(xdut.xi1.mp)={0.5 + 0.125*xin} v(xdut.xi1.mn)={0.5 - 0.125*xin}
++ v(xdut.xi1.lpp)=0.5 v(xdut.xi1.lpn)=0.5
 BSV1P 0 xdut.s1p i=20u*(v(xdut.v1p) - v(xdut.v1n))*(time < 60n ? 1 : 0)
 BSV1N xdut.s1n 0 i=20u*(v(xdut.v1p) - v(xdut.v1n))*(time < 60n ? 1 : 0)
 BSV2P 0 xdut.xi2.s2p i=20u*(v(xdut.v2p) - v(xdut.v2n))*(time < 60n ? 1 : 0)

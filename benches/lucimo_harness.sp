@@ -1,6 +1,7 @@
 * Lucimo bench surroundings shared by the whole-modulator benches: the macro,
 * its references, bias, input, clock, reset and trim pins. The deck that
-* includes this file supplies VDD, xin, code and trst.
+* includes this file supplies VDD, xin, code and trst, and trst must be 80 ns
+* past a multiple of 200 ns for the step guard below.
 
 * 100 ps stands for the flops' clock-to-output; with 10 ps some runs stopped with
 * "timestep too small" about 1 ns after a clock edge

@@ -74,7 +74,7 @@ RCODE CODEN 0 1meg
 * XSPICE would force trtol to 1 and triple the time points; the default serves
 set xtrtol=7
 save v(dout) v(coden) v(qsup) i(vrrep) v(qrep) v(xinn) v(fsn) v(tsn) v(pern) v(vsupply) v(vrefp) v(vrefn)
-save v(xdut.xi1.lpp) v(xdut.xi1.lpn) v(xdut.s1p) v(xdut.s1n)
+save v(xdut.xi1.mp) v(xdut.xi1.mn) v(xdut.xi1.lpp) v(xdut.xi1.lpn) v(xdut.s1p) v(xdut.s1n)
 save v(xdut.xi1.xp) v(xdut.xi1.xn) v(xdut.v1p) v(xdut.v1n) v(xdut.v2p) v(xdut.v2n)
 run
 rusage all
@@ -112,12 +112,13 @@ echo "code = $&code" >> dc_setup.txt
 wrdata dout.data v(dout)
 
 * loop filter states, differential, with the signs of the loop study's model
+let m = v(xdut.xi1.mp) - v(xdut.xi1.mn)
 let lp = v(xdut.xi1.lpn) - v(xdut.xi1.lpp)
 let q = v(xdut.s1p) - v(xdut.xi1.xp) - v(xdut.s1n) + v(xdut.xi1.xn)
 let v1 = v(xdut.v1p) - v(xdut.v1n)
 let v2 = v(xdut.v2p) - v(xdut.v2n)
 set wr_singlescale
 set wr_vecnames
-wrdata states.data lp q v1 v2
+wrdata states.data m lp q v1 v2
 .endc
 .end

@@ -95,10 +95,13 @@ let input_uvrms = sqrt(input_v2)*1e6
 * Integrator 1 is the drawn block's reduced extraction, in which each resistor
 * is one rppd named after the nets at its ends. The kit's OSDI devices end their
 * total's name in a space, hence the quotes.
-* R0 is xr_lpn_vinp and xr_lpp_vinn; R1 and R, which join the same nets, are
-* xr_lpn_s1p and xr_lpn_s1p_2 and their N twins.
+* R0's halves are xr_mp_vinp and xr_lpn_mp with their _2 twins, and R1 and R,
+* which join the same nets, xr_lpn_s1p and xr_lpn_s1p_2; the N side alike.
 let ktc_v2 = inoise_total_rreqp^2 + inoise_total_rreqn^2
-let rin_v2 = "inoise_total_n.xi1.xr_lpn_vinp.nr1 "^2 + "inoise_total_n.xi1.xr_lpp_vinn.nr1 "^2
+let rin_v2 = "inoise_total_n.xi1.xr_mp_vinp.nr1 "^2 + "inoise_total_n.xi1.xr_mp_vinp_2.nr1 "^2
+let rin_v2 = rin_v2 + "inoise_total_n.xi1.xr_lpn_mp.nr1 "^2 + "inoise_total_n.xi1.xr_lpn_mp_2.nr1 "^2
+let rin_v2 = rin_v2 + "inoise_total_n.xi1.xr_mn_vinn.nr1 "^2 + "inoise_total_n.xi1.xr_mn_vinn_2.nr1 "^2
+let rin_v2 = rin_v2 + "inoise_total_n.xi1.xr_lpp_mn.nr1 "^2 + "inoise_total_n.xi1.xr_lpp_mn_2.nr1 "^2
 let r_v2 = "inoise_total_n.xi1.xr_lpn_s1p.nr1 "^2 + "inoise_total_n.xi1.xr_lpn_s1p_2.nr1 "^2
 let r_v2 = r_v2 + "inoise_total_n.xi1.xr_lpp_s1n.nr1 "^2 + "inoise_total_n.xi1.xr_lpp_s1n_2.nr1 "^2
 let rg_v2 = "inoise_total_n.xi1.xr_s1n_xrgp_mid.nr1 "^2 + "inoise_total_n.xi1.xr_v2p_xrgp_mid.nr1 "^2 + "inoise_total_n.xi1.xr_vcm_xrgp_mid.nr1 "^2

@@ -1,12 +1,15 @@
 Lucimo startup: whole modulator from a supply ramp, both CMFB loops
-* The supply ramps in 2 us and reset is released 1 us after it is up. Each
+* The supply ramps in 2 us and reset is released 1.08 us after it is up. Each
 * settling time runs from the start of the ramp until the OTA's output common
 * mode stays within 10 mV of VCM to the end of the run.
 
 .param xin=0
 .param code=6
 .param tramp=2u
-.param trst={tramp + 1u}
+* Reset ends 80 ns past a multiple of 200 ns, as in the other decks, so the
+* sampling edges fall under the harness's step guard. Released at 3 us, it met
+* a clock edge, and the edges fell 100 ns away from the guard.
+.param trst={tramp + 1.08u}
 .param tend=25u
 .include benches/lucimo_harness.sp
 

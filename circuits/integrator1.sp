@@ -29,14 +29,28 @@ XW MID VSS cparasitic c={wire_mid}
 + PHI1 PHI1B PHI2 PHI2B PHI1P PHI1PB PHI1N PHI1NB PILOT TRIM_EN
 + T0 T1 T2 T3 T0B T1B T2B T3B V2P V2N V1P V1N O1P O1N S1P S1N PBP PBN
 
+* input prefilter
+* R0 is two halves of two 100 kOhm units in parallel, with C_pre between the
+* midpoints. C_s samples the LP node at every phi2, and R0 with C_lp alone
+* would pass input near f_s to it only 44 dB down. C_pre's pole near 500 kHz
+* takes that to about 64 dB and moves the band's gain by under 0.05 dB.
+XR0AP1 VINP MP VSS resistor_100k           $ R0 = R_eq at nominal
+XR0AP2 VINP MP VSS resistor_100k
+XR0BP1 MP LPN VSS resistor_100k
+XR0BP2 MP LPN VSS resistor_100k
+XR0AN1 VINN MN VSS resistor_100k
+XR0AN2 VINN MN VSS resistor_100k
+XR0BN1 MN LPP VSS resistor_100k
+XR0BN2 MN LPP VSS resistor_100k
+XCPREA MP MN cap_cmim w=45.95u l=45.95u       $ 2 x 3.175 pF = 6.35 pF
+XCPREB MN MP cap_cmim w=45.95u l=45.95u
+
 * input and LPSC-DAC on one low-pass node
 * R0 brings the input to the LP node, where C_s delivers its charge, so the two
 * meet through R0 and R_eq = T_s/C_s alone and the DC gain is 1/(R0 C_s f_s).
 * The loop holds the LP node at the summing nodes' DC level, and R1 and R carry
 * only what is left over, filtered by C_lp. The DAC's P output meets the N input
 * so that a one subtracts.
-XR0P VINP LPN VSS resistor_100k             $ R0 = R_eq at nominal
-XR0N VINN LPP VSS resistor_100k
 XCLINA LPN LPP cap_cmim w=46u l=46u          $ with the DAC's four units, 25.4 pF between the lines
 XCLINB LPN LPP cap_cmim w=46u l=46u
 XCLINC LPP LPN cap_cmim w=46u l=46u          $ half the units reversed so both lines see the same plate parasitics
@@ -48,8 +62,8 @@ XRP LPP S1N VSS resistor_100k
 XRN LPN S1P VSS resistor_100k
 
 * resonator feedback from integrator 2, cross-coupled for negative feedback
-XRGP V2P S1N VCM VSS rg_tee wire_mid=51f
-XRGN V2N S1P VCM VSS rg_tee wire_mid=66f
+XRGP V2P S1N VCM VSS rg_tee wire_mid=60f
+XRGN V2N S1P VCM VSS rg_tee wire_mid=72f
 
 * OTA1, summing nodes on the inverting side of each half
 * Its outputs O1P and O1N reach the network V1P and V1N only through the
@@ -75,20 +89,22 @@ XPB VDD VSS VCM PILOT TRIM_EN PHI1 PHI1B PHI2 PHI2B T0 T1 T2 T3 T0B T1B T2B T3B 
 * wire loads as drawn
 * Each load is the net's total wiring capacitance, couplings included and taken
 * to VSS, in Magic's extraction of the drawn block (make layout pex of
-* 2026-12-21). The leaf blocks carry their own nets' loads, the LP lines' among
+* 2026-12-22). The leaf blocks carry their own nets' loads, the LP lines' among
 * the DAC's and O1P and O1N's among OTA1's. The supplies carry none, and the
 * wiring inside the resistor chains has no net here and is left out.
-XWS1P S1P VSS cparasitic c=408f
-XWS1N S1N VSS cparasitic c=418f
-XWXP XP VSS cparasitic c=195f
-XWXN XN VSS cparasitic c=215f
+XWS1P S1P VSS cparasitic c=413f
+XWS1N S1N VSS cparasitic c=423f
+XWXP XP VSS cparasitic c=197f
+XWXN XN VSS cparasitic c=216f
+XWMP MP VSS cparasitic c=82f
+XWMN MN VSS cparasitic c=90f
 XWV1P V1P VSS cparasitic c=2f
 XWV1N V1N VSS cparasitic c=2f
 XWV2P V2P VSS cparasitic c=1f
 XWV2N V2N VSS cparasitic c=1f
-XWINP VINP VSS cparasitic c=2f
-XWINN VINN VSS cparasitic c=2f
-XWVCM VCM VSS cparasitic c=383f
+XWINP VINP VSS cparasitic c=4f
+XWINN VINN VSS cparasitic c=4f
+XWVCM VCM VSS cparasitic c=394f
 XWREFP VREFP VSS cparasitic c=37f
 XWREFN VREFN VSS cparasitic c=36f
 
@@ -101,7 +117,7 @@ XWPHI1P PHI1P VSS cparasitic c=11f
 XWPHI1PB PHI1PB VSS cparasitic c=12f
 XWPHI1N PHI1N VSS cparasitic c=10f
 XWPHI1NB PHI1NB VSS cparasitic c=11f
-XWPILOT PILOT VSS cparasitic c=154f
+XWPILOT PILOT VSS cparasitic c=172f
 XWTEN TRIM_EN VSS cparasitic c=49f
 XWT0 T0 VSS cparasitic c=137f
 XWT1 T1 VSS cparasitic c=142f

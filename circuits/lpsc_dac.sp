@@ -40,6 +40,6 @@ XCL4 LPN LPP cap_cmim w=45.95u l=45.95u
 * lines carry the input's wiring too.
 XCW1 TOPP VSS cparasitic c=78f
 XCW2 TOPN VSS cparasitic c=78f
-XCW3 LPP VSS cparasitic c=250f
-XCW4 LPN VSS cparasitic c=253f
+XCW3 LPP VSS cparasitic c=261f
+XCW4 LPN VSS cparasitic c=264f
 .ends lpsc_dac

@@ -323,7 +323,7 @@ proc place_rows {} {
 set order(clp) {VSS - LPP TOPP - VSS - TOPN LPN - VSS}
 foreach r {dacn dacp} { set order($r) {VSS LPP TOPP VSS TOPN LPN VSS} }
 set order(res) {VSS S1N LPP LPN S1P VSS}
-array set partner {LPP LPN LPN LPP TOPP TOPN TOPN TOPP}
+array set partner {LPP LPN LPN LPP TOPP TOPN TOPN TOPP MP MN MN MP}
 
 # trunks, inner to outer
 set trunks {VSS - S1N S1P - VSS TOPN LPN VSS LPP TOPP VSS}
@@ -503,11 +503,14 @@ row clp c 2.0 \
 row dacn n 2.0 dn1 dev_dacn dn2 dev_dacn dn3 dev_dacn dn6 dev_dacn dn5 dev_dacn dn4 dev_dacn
 row dacp p 2.0 dp1 dev_dacp dp2 dev_dacp dp3 dev_dacp dp6 dev_dacp dp5 dev_dacp dp4 dev_dacp
 
-# R0, R1, R and Rz of both sides, mirrored about the centre
+# R0's halves, R1, R and Rz of both sides, mirrored about the centre, then the
+# tees' shunts and C_pre, whose two units each join MP to MN
 row res r 3.0 \
-    r0p dev_r100k r1n dev_r100k rn dev_r100k rzp dev_rz \
-    rzn dev_rz rp dev_r100k r1p dev_r100k r0n dev_r100k \
-    rgsp dev_rshunt rgsn dev_rshunt
+    r0ap1 dev_r100k r0ap2 dev_r100k r0bp1 dev_r100k r0bp2 dev_r100k \
+    r1n dev_r100k rn dev_r100k rzp dev_rz \
+    rzn dev_rz rp dev_r100k r1p dev_r100k \
+    r0bn2 dev_r100k r0bn1 dev_r100k r0an2 dev_r100k r0an1 dev_r100k \
+    rgsp dev_rshunt rgsn dev_rshunt cpa dev_clp cpb dev_clp
 
 # 1 MOhm arms of the resonator tees
 row rg r 3.0 rgpa dev_rgarm rgna dev_rgarm rgpb dev_rgarm rgnb dev_rgarm
@@ -576,9 +579,11 @@ row occ c 2.0 \
 
 # nets
 
-# inputs
-net VINP {r0p a}
-net VINN {r0n a}
+# inputs and prefilter
+net VINP {r0ap1 a} {r0ap2 a}
+net VINN {r0an1 a} {r0an2 a}
+net MP {r0ap1 b} {r0ap2 b} {r0bp1 a} {r0bp2 a} {cpa t} {cpb b}
+net MN {r0an1 b} {r0an2 b} {r0bn1 a} {r0bn2 a} {cpa b} {cpb t}
 
 # summing nodes
 net S1P {r1p b} {rn b} {rgnb b} {m1na g} {m1nb g} {cfp t} {tpo0 b} {tpo1 b} {tpo2 b} {tpo3 b} \
@@ -588,9 +593,9 @@ net S1N {r1n b} {rp b} {rgpb b} {m1pa g} {m1pb g} {cfn t} {tno0 b} {tno1 b} {tno
 
 # DAC
 net LPP {rp a} {cl1 t} {cl3 t} {cl2 b} {cl4 b} {dn3 b} {dp3 b} \
-    {r0n b} {r1n a} {clina b} {clinb b} {clinc t} {clind t}
+    {r0bn1 b} {r0bn2 b} {r1n a} {clina b} {clinb b} {clinc t} {clind t}
 net LPN {rn a} {cl2 t} {cl4 t} {cl1 b} {cl3 b} {dn6 b} {dp6 b} \
-    {r0p b} {r1p a} {clina t} {clinb t} {clinc b} {clind b}
+    {r0bp1 b} {r0bp2 b} {r1p a} {clina t} {clinb t} {clinc b} {clind b}
 net TOPP {csp t} {dn1 b} {dp1 b} {dn2 b} {dp2 b} {dn3 a} {dp3 a}
 net TOPN {csn t} {dn4 b} {dp4 b} {dn5 b} {dp5 b} {dn6 a} {dp6 a}
 net VREFP {dn1 a} {dp1 a} {dn5 a} {dp5 a}

@@ -26,10 +26,9 @@ SETUP_KEYS = (
 )
 
 # the bench's differential states, in the order of the loop study's LOOP_STATES
-STATE_NAMES = ("lp", "q", "v1", "v2")
+STATE_NAMES = ("m", "lp", "q", "v1", "v2")
 
-# the loop as drawn: R2, C_A, the Rg tee's equivalent and Rz
-DRAWN_LOOP = study.Loop(r2=136.3e3, ca=3.83e-12, rg=13.1e6, rz=115.6e3)
+DRAWN_LOOP = study.DRAWN
 
 
 def read_setup(path):

@@ -30,12 +30,14 @@ VREF = 0.7
 FULL_SCALE = 0.5
 VDD = 1.2
 
-# Passives fixed by the noise sizing (per side; C_lp is between the lines)
-# R0 takes the input to the LP node, and R1 and R join that node to s1.
+# Passives fixed by the noise sizing (per side; C_lp and C_pre are between the lines)
+# R0 takes the input to the LP node in two halves with C_pre between their
+# midpoints, and R1 and R join the LP node to s1.
 R = 100e3
 R0 = R1 = R
 CS = 2.0e-12
 CLP_DIFF = 25.4e-12
+CPRE_DIFF = 6.35e-12
 C1_NOMINAL = 8.0e-12
 C2_NOMINAL = 2.0e-12
 TAU_C_FIRST = 1.27e-6
@@ -65,8 +67,8 @@ AMPLITUDES_DBFS = np.arange(-10.0, 0.5, 1.0)
 SEED = 20261220
 
 # State vector
-STATE_INDEX = {name: index for index, name in enumerate(["LP", "Q", "V1", "V2", "COS", "SIN", "PILOT", "J"])}
-LP, Q, V1, V2, COS, SIN, PILOT, J = STATE_INDEX.values()
+STATE_INDEX = {name: index for index, name in enumerate(["M", "LP", "Q", "V1", "V2", "COS", "SIN", "PILOT", "J"])}
+M, LP, Q, V1, V2, COS, SIN, PILOT, J = STATE_INDEX.values()
 STATES = len(STATE_INDEX)
 
 
@@ -131,7 +133,7 @@ def synthesize_ntf(osr, h_inf):
 
 @dataclasses.dataclass
 class Loop:
-    """Per-side values; C_lp is held here as its per-side equivalent."""
+    """Per-side values; C_lp and C_pre are held here as their per-side equivalents."""
 
     r2: float
     ca: float
@@ -143,6 +145,7 @@ class Loop:
     r: float = R
     cs: float = CS
     clp: float = 2 * CLP_DIFF
+    cpre: float = 2 * CPRE_DIFF
     c1: float = C1_NOMINAL
     rp: float = 1 / (TRIM_TARGET * C_REPLICA * FS)
     crep: float = C_REPLICA
@@ -164,7 +167,7 @@ class Loop:
             r0=self.r0 * r_scale, r1=self.r1 * r_scale, r=self.r * r_scale,
             rz=self.rz * r_scale, r2=self.r2 * r_scale, rg=self.rg * r_scale, rp=self.rp * r_scale,
             rj=self.rj * r_scale,
-            cs=self.cs * c_scale, clp=self.clp * c_scale,
+            cs=self.cs * c_scale, clp=self.clp * c_scale, cpre=self.cpre * c_scale,
             c1=self.c1 * c_scale * trim, c2=self.c2 * c_scale * trim, ca=self.ca * c_scale,
             crep=self.crep * c_scale * trim, cj=self.cj * c_scale,
             gbw=self.gbw if gbw is None else gbw, trim=pilot,
@@ -198,7 +201,9 @@ def state_equations(loop, phi2, tone_hz=0.0):
     lp_capacitance = loop.clp + (loop.cs if phi2 else 0.0)
 
     matrix = np.zeros((STATES, STATES))
-    matrix[LP] = ((vin - row(LP=1)) / loop.r0 - (row(LP=1) - s1) * (1 / loop.r1 + 1 / loop.r)) / lp_capacitance
+    half = loop.r0 / 2
+    matrix[M] = ((vin - row(M=1)) / half - (row(M=1) - row(LP=1)) / half) / loop.cpre
+    matrix[LP] = ((row(M=1) - row(LP=1)) / half - (row(LP=1) - s1) * (1 / loop.r1 + 1 / loop.r)) / lp_capacitance
     matrix[Q] = (s1 - row(Q=1, V1=1)) / loop.rz / loop.c1
     matrix[V1] = -2 * np.pi * loop.gbw * s1
     matrix[V2] = -(row(V1=1) / loop.r2 + loop.ca * matrix[V1]) / loop.c2
@@ -254,7 +259,7 @@ def lpsc_pole(loop):
     return alpha, gamma, (1 - alpha) * gamma
 
 
-LOOP_STATES = [LP, Q, V1, V2]
+LOOP_STATES = [M, LP, Q, V1, V2]
 
 
 def linear_ntf(loop, scale):
@@ -325,7 +330,7 @@ def simulate(runs, seed=SEED):
     state = np.zeros((count, STATES))
     drive = np.zeros((count, 2))
     for index, run in enumerate(runs):
-        matrices[index], kicks[index] = period_map(run["loop"], coherent_hz(run["bin"]))
+        matrices[index], kicks[index] = period_map(run["loop"], run.get("tone_hz", coherent_hz(run["bin"])))
         state[index, SIN] = run["amplitude"]
         if run.get("pilot"):
             drive[index] = pilot_drive()
@@ -437,6 +442,21 @@ def report_lpsc(loop):
     print()
 
 
+# R2, C_A, the Rg tee's equivalent and Rz as drawn. They were solved for the
+# loop before the input joined the LP node, and still meet the target there.
+DRAWN = Loop(r2=136.3e3, ca=3.83e-12, rg=13.1e6, rz=115.6e3)
+
+
+def report_drawn(loop):
+    response, closed_poles, _ = linear_ntf(loop, V2_SCALE)
+    peak, noise = ntf_figures(response)
+    print(f"Drawn loop: R2 {engineering(loop.r2, 'Ohm')}, C_A {engineering(loop.ca, 'F')}, "
+          f"Rg {engineering(loop.rg, 'Ohm')}, Rz {engineering(loop.rz, 'Ohm')}")
+    print(f"  H_inf = {peak:.3f}, in-band NTF power {noise:.2f} dB, largest NTF pole {np.abs(closed_poles).max():.4f}")
+    print("  The tables below are of the drawn loop.")
+    print()
+
+
 def solve_loop(zeros, poles):
     """The loop solved from the target NTF, and the same with tau_c held at its first value."""
     held, _ = fit_loop(zeros, poles, V2_SCALE, (150e3, 3e-12, 1.3e7), rz=TAU_C_FIRST / C1_NOMINAL)
@@ -463,7 +483,8 @@ def report_components(design):
     source = 1 / (1 / design.r1 + 1 / design.r + 1 / design.rg)
     beta = source / (source + design.rz)
     rows = [
-        ["R0", engineering(design.r0, "Ohm"), "input to the LP node, DC gain R_eq/R0"],
+        ["R0", engineering(design.r0, "Ohm"), "input to the LP node in two halves, DC gain R_eq/R0"],
+        ["C_pre", engineering(CPRE_DIFF, "F"), "between the midpoints of R0"],
         ["R1, R", engineering(design.r, "Ohm"), "LP node to s1, in parallel"],
         ["C_s", engineering(design.cs, "F"), f"R_eq = T_s/C_s = {engineering(TS / design.cs, 'Ohm')}"],
         ["C_lp", engineering(CLP_DIFF, "F"), "between the lines, input and DAC"],
@@ -519,6 +540,35 @@ def report_stf(design):
         rows.append([f"{coherent_hz(tone_bin) / 1e3:.2f}", f"{db(tone / full_scale_power(tone_bin)) + 6.02:+.3f}"])
     print("Signal transfer at -6 dBFS (R*C = 1, nominal banks)")
     table(rows, ["kHz", "gain (dB)"])
+    print()
+
+
+def tone_gain(loop, tone_hz, scale=V2_SCALE):
+    """|v2|/scale at the sampling edges for a unit input tone, comparator as a gain of 1/scale.
+
+    The tone's states rotate by theta = 2 pi f T_s a period, so in steady state
+    they are (1, -j) exp(j theta n), and the loop answers at the same z.
+    """
+    matrix, kick = period_map(loop, tone_hz)
+    observe = np.zeros(len(LOOP_STATES))
+    observe[LOOP_STATES.index(V2)] = 1 / scale
+    closed = matrix[np.ix_(LOOP_STATES, LOOP_STATES)] + np.outer(kick[LOOP_STATES], observe)
+    drive = matrix[np.ix_(LOOP_STATES, [COS, SIN])] @ np.array([1.0, -1.0j])
+    z = np.exp(2j * np.pi * tone_hz / FS)
+    return abs(observe @ np.linalg.solve(z * np.eye(len(LOOP_STATES)) - closed, drive))
+
+
+def report_alias(design):
+    offset = coherent_hz(TONE_BINS["16 kHz"])
+    images = [("f_s - f0", FS - offset), ("f_s + f0", FS + offset), ("2 f_s - f0", 2 * FS - offset)]
+    rows = []
+    for rc in (0.81, 1.0, 1.21):
+        loop = design.at(rc, trimmed_code(rc))
+        reference = tone_gain(loop, offset)
+        rows.append([f"{rc:.2f}"] + [f"{db((tone_gain(loop, hz) / reference) ** 2):.1f} dB" for _, hz in images])
+    print(f"Alias rejection: an input tone near a multiple of f_s against one at f0 = {offset / 1e3:.3f} kHz,")
+    print("both landing at f0 (linear loop, comparator as a gain, trimmed codes)")
+    table(rows, ["R*C"] + [label for label, _ in images])
     print()
 
 
@@ -612,11 +662,14 @@ def main():
 
     zeros, poles = synthesize_ntf(OSR, H_INF)
     report_target(zeros, poles)
-    design = solve_loop(zeros, poles)
+    solve_loop(zeros, poles)
+    design = DRAWN
+    report_drawn(design)
     report_lpsc(design)
     report_components(design)
     report_sqnr(design)
     report_stf(design)
+    report_alias(design)
     report_gbw(design)
     report_untrimmed(design)
     report_trim(design)

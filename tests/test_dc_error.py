@@ -149,7 +149,7 @@ def model_run(folder, xin, settle=4, periods=32, long_periods=20000):
             stream.write(f" {edge + 26e-9:.9e} {level:.3f}\n")
         stream.write(f" {edges[-1] + 200e-9:.9e} {level:.3f}\n")
     with (folder / "states.data").open("w") as stream:
-        stream.write("time lp q v1 v2\n")
+        stream.write("time m lp q v1 v2\n")
         for edge, row in zip(edges, states):
             if edge > 0:
                 stream.write(" ".join(f"{value:.9e}" for value in (edge, *row)) + "\n")
@@ -193,7 +193,7 @@ def test_garbled_states_fail(tmp_path):
 
 
 @pytest.mark.parametrize("name, before, after, message", [
-    ("states.data", "time lp q v1 v2", "time lp x v1 v2", "no column q"),
+    ("states.data", "time m lp q v1 v2", "time m lp x v1 v2", "no column q"),
     ("dc_setup.txt", "code = 6", "code = 16", "code must be"),
 ])
 def test_edited_input_fails(tmp_path, name, before, after, message):
