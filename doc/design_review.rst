@@ -6,9 +6,11 @@ the specification, the plan and the reference paper. They worked concrete cases
 by hand and with ideal behavioural loops. A second reading of the plan later
 added two cases (P1 and P2). A review of the first circuit, which read every
 netlist and bench and ran them, found F1 to F8. A review of the corners and
-the drawn integrator 1 found G1 to G6 and H1 to H4. Each row below names the
-test or run that covers the case today; where nothing covers it yet, the row
-says so.
+the drawn integrator 1 found G1 to G6 and H1 to H4. A review of the input's
+move onto the DAC's low-pass node, which read the change and worked its cases
+by hand and on the loop study's model without running the circuit, found J1 to
+J3. Each row below names the test or run that covers the case today; where
+nothing covers it yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -77,13 +79,10 @@ says so.
      - The specification's 1/(R·C_s·f_s) line and the charge-balance line
        part at the outer corners.
      - high (as raised)
-     - The row is judged against the charge-balance line of the corner's R
-       and C_s; the distance from the specification's form is printed beside
-       it.
-     - modulator_dc prints error_pct and sc_line_error_pct in every run: at
-       ±0.5 FS the charge-balance distance is 0.04 to 0.30 %FS while the
-       specification's form is 0.05 to 0.12 %FS away at tt, 4.3 %FS at
-       ff_hot and 5.5 to 6.1 %FS at ss_hot (CI run of 2026-12-21).
+     - The input joins the DAC's low-pass node, so the gain is
+       1/(R0·C_s·f_s), and C_s is drawn for 2.0 pF with wiring.
+     - modulator_dc's error_pct from that line: 0.02 to 0.73 %FS at every
+       corner, at most 0.69 in mismatch (CI run of 419af9a).
    * - R8
      - A plain deck cannot give model_agreement, and the model had no offset
        or charge-per-bit terms.
@@ -312,3 +311,28 @@ says so.
      - Not fixed yet: keep couplings from switching nets to high-impedance
        nets, and read the layout notes from Magic's extraction.
      - None yet (signoff/pending).
+   * - J1
+     - C_s samples the LP node at every phi2, so with R0 on that node a tone
+       at f_s ± 16 kHz reaches the band only 44 dB down (loop study
+       with C_pre taken out, model).
+     - medium
+     - R0 in two halves with 6.35 pF between the midpoints: 62 to 66 dB,
+       the band's gain moved by under 0.05 dB.
+     - The loop study's alias table (``make loop``, doc/loop_design.txt,
+       linear loop). No transistor run covers it.
+   * - J2
+     - The records lagged the change: the README's DC row held
+       charge-balance figures, ss_cold had no run after the change and R7
+       named a figure no longer printed.
+     - medium
+     - README, R7 and the failure log restated from the CI run.
+     - CI run of 419af9a (ones_density at every corner).
+   * - J3
+     - integrator_rc judges rppd·cmim products, but the input now reaches
+       the summing node through R0 + R_p + R0·R_p/R_eq, and the DAC path
+       moves as (3 + x)/(4x) with x = R·C_s·f_s, which no code trims.
+     - low
+     - None: the row stays on the products that the code restores (R3), and
+       the README says what it leaves out.
+     - rc_trim at every corner; the loop study's peak SQNR with the trimmed
+       code at R·C = 0.81 and 1.21 (model).

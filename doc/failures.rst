@@ -800,17 +800,26 @@ The integrator still sees 50 kOhm from its summing node and the DAC current
 of (VREFP − VREFN)/2R at nominal, and the loop study with the drawn R2, C_A,
 Rg and Rz gives H_inf = 2.06 and −71.0 dB in-band NTF power (model), against
 2.04 and −71.0 dB before. C_s is drawn at 1.833 pF (34.9 um square), and
-modulator_dc's replica measures 1.997 pF at tt, so R·C_s·f_s = 0.999. In the
-layout the change joins the two nets and shrinks C_s, and the block shrank from
-643 440 to 632 900 um². After the change (same benches, 2026-12-22): 0.04 %FS
-at tt +0.5 FS, 0.28 %FS at ss_hot −0.5 FS, 0.47 %FS at ff_hot +0.5 FS, and
-0.33 %FS at +0.5 FS with ff_hot's supply at 1.08 V, a crossing of the ranges;
-OTA1's loop on the extracted block 69.4, 65.3, 77.5 and 72.3 deg as before;
-the input noise estimate at ss_hot 48.0 uVrms (extracted), against 45.5
-before.
+modulator_dc's replica measures 1.997 pF at tt, so R·C_s·f_s = 0.999.
 
-The input near f_s ± 50 kHz now reaches C_s through the LP node and is sampled
-there, about 44 dB down (estimate, not simulated). Untrimmed at R·C = 0.81 and
-code 7, the loop study's v2 now peaks at 1.15 V over the amplitude sweep,
-against 0.74 V before, and is printed as unstable by its 1 V criterion, with
-67.7 dB peak SQNR; with the trimmed code it peaks at 0.42 V.
+The first cut of the change let the input near f_s ± f0 reach C_s through the
+LP node, where it is sampled and folds into the band; only the LP capacitors
+filtered it, 44.2 dB down (the loop study's alias table with C_pre taken
+out, model). R0 is now
+two 50 kOhm halves (two 100 kOhm units in parallel each) with C_pre, 6.35 pF,
+between their midpoints, which puts the tone at f_s − f0 62.4 to 65.8 dB below
+one at f0 (loop study, drawn loop, model). The first CI run of the change also
+stopped startup at tt with a time step too small at 10.4 us: reset, released
+at 3 us, met a clock edge, and the sampling edges fell 100 ns away from the
+harness's step guard. Reset now ends 80 ns past a multiple of 200 ns, as in
+the other decks.
+
+After both changes (CI run of 419af9a, drawn integrator 1, 2026-12-22) the
+error from the specification's line is 0.02 to 0.73 %FS at every corner and
+0.01 to 0.69 %FS over the mismatch samples at tt; R·C_s·f_s reads 0.999,
+1.186, 1.225 and 0.832 at tt, ss_cold, ss_hot and ff_hot. OTA1's loop on the
+extracted block gives 69.4, 65.4, 77.5 and 72.3 deg, the input noise estimate
+at ss_hot 48.5 uVrms (extracted) against 45.5 before, and cmfb2_startup now
+ends at 16.9 us at ff_hot, inside its 20 us. The block is 634 370 um², against
+643 440 before. Untrimmed at R·C = 0.81 and code 7, the loop study's v2 peaks
+at 0.96 V, near its 1 V criterion; with the trimmed code it peaks at 0.42 V.

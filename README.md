@@ -13,23 +13,25 @@ the DAC's pole is that very pole, and the DC gain is 1/(R0·C_s·f_s) at every
 corner. One 4-bit code trims both integrators' RC products.
 
 ```
-            R0               R1 || R
- VINP/N --/\/\--+-- LP --+--/\/\--+------[ OTA1, C1 + bank1, Rz ]--- v1 ---[ R2 || C_A, OTA2, C2 + bank2 ]--- v2 ---[ StrongARM + SR latch ]
-                |        |        |                                                               |                    |
-              C_lp      C_s       +-------------------- Rg (T network) back to OTA1 -------------+                    | CMPQ
-                 phi1 to VREFP/VREFN by the bit, phi2 onto LP                                                          v
-                                                                                                 lucimo_clkgen (SystemVerilog)
-                                                                   CLK 20 MHz -> strobe, phi1, phi1_pos, phi1_neg, phi2, pilot, DOUT
+         R0/2   R0/2              R1 || R
+ VINP/N --/\/\-+-/\/\--+-- LP --+--/\/\--+------[ OTA1, C1 + bank1, Rz ]--- v1 ---[ R2 || C_A, OTA2, C2 + bank2 ]--- v2 ---[ StrongARM + SR latch ]
+               |       |                 |                                                                           |               |
+             C_pre  C_lp, C_s            +---------- Rg (T network) back to OTA1 ------------------------------------+               | CMPQ
+                    C_s: phi1 to VREFP/VREFN by the bit, phi2 onto LP                                                                v
+                                                                                                                       lucimo_clkgen (SystemVerilog)
+                                                                                       CLK 20 MHz -> strobe, phi1, phi1_pos, phi1_neg, phi2, pilot, DOUT
 ```
 
 The loop holds LP at the summing nodes' DC level, so the input current through
 R0 balances the DAC's charge of C_s·(VREFP − VREFN) per period, and R1 and R in
 parallel carry only the filtered difference to OTA1. C_s is drawn so that each
-side delivers the charge of 2.0 pF with its wiring, which puts R0·C_s·f_s at 1
-at tt. Note that the input reaches C_s through LP, so input content near
-f_s ± 50 kHz is sampled there after the R0–C_lp pole, about 44 dB down
-(C_s/(2π·C_lp,se) with C_lp,se = 50.8 pF per side, an estimate that was not
-simulated).
+side delivers the charge of 2.0 pF with its wiring, which puts R0·C_s·f_s at
+0.999 at tt. Because C_s samples LP at every phi2, input near a multiple of
+f_s reaches the band through the R0–C_lp pole alone only 44 dB down. R0 is
+therefore split in two halves with C_pre = 6.35 pF between the midpoints, a
+pole near 500 kHz, which gives 62 to 66 dB at f_s ± 16 kHz and moves the
+band's gain by under 0.05 dB (loop study, linear loop, model,
+doc/loop_design.txt; the 44 dB is the same study with C_pre taken out).
 
 ## Pins
 
@@ -51,8 +53,8 @@ simulated).
 The configuration of the locked rows simulates integrator 1 as the reduced
 extraction of its drawn block and every other block as its schematic
 (transistors with junction areas and estimated wire loads). Every figure below
-comes from the CI run of commit 3aa556e (.ci/run on a clean clone beside
-shared/, 2026-12-21: `signoff run` of signoff/lucimo.toml,
+comes from the CI run of commit 419af9a (.ci/run on a clean clone beside
+shared/, 2026-12-22: `signoff run` of signoff/lucimo.toml,
 signoff/crossings.toml and signoff/integrator1.toml). Ranges span the three
 DC inputs, or the five mismatch samples at +0.5 and -0.5 FS. Rows that are not met, and the rows of
 the model and the logic that are not built yet, are listed with their reasons
@@ -60,17 +62,18 @@ in signoff/pending.
 
 | Row (limit) | tt | ss_cold | ss_hot | ff_hot | mismatch, tt |
 |---|---|---|---|---|---|
-| ones_density_tt, ones_density (≤ 2 %FS) | 0.00 to 0.05 | 0.07 to 0.36 | 0.08 to 0.29 | 0.14 to 0.43 | 0.00 to 0.45 |
-| power (≤ 200 µW) | 141.0 to 141.4 | — | — | — | — |
-| ota1_phase_margin (≥ 55°), extracted | 69.4 | 65.3 | 77.5 | 72.3 | — |
+| ones_density_tt, ones_density (≤ 2 %FS) | 0.05 to 0.15 | 0.02 to 0.16 | 0.07 to 0.29 | 0.19 to 0.73 | 0.01 to 0.69 |
+| R·C_s·f_s of the line, measured | 0.999 | 1.186 | 1.225 | 0.832 | — |
+| power (≤ 200 µW) | 140.9 to 141.2 | — | — | — | — |
+| ota1_phase_margin (≥ 55°), extracted | 69.4 | 65.4 | 77.5 | 72.3 | — |
 | ota2_phase_margin (≥ 55°) | 87.2 | 94.3 | 90.1 | 79.9 | — |
-| cmfb1_startup (≤ 20 µs) | 6.6 | 9.3 | 9.4 | 10.6 | — |
-| cmfb2_startup (≤ 20 µs) | 7.8 | 17.4 | 10.6 | 24.0, not met | — |
-| input_noise (≤ 60 µVrms), an estimate, extracted | — | — | 45.5 | — | — |
+| cmfb1_startup (≤ 20 µs) | 6.1 | 9.4 | 8.2 | 8.9 | — |
+| cmfb2_startup (≤ 20 µs) | 7.1 | 13.4 | 9.5 | 16.9 | — |
+| input_noise (≤ 60 µVrms), an estimate, extracted | — | — | 48.5 | — | — |
 | integrator_rc (≤ 4 %), schematic bank | 1.22 | 1.81 | 1.28 | 2.61 | — |
-| bridge_balance, our own (≤ 2 %), at 27 C, extracted | 0.07 | 0.40 | — | 1.25 | — |
-| trim_mode_swing, our own (≤ 250 mV) | 140 | — | — | — | — |
-| ota_recovery, our own (≤ 10 µs) | 7.9 | 11.7, not met | 5.7 | 4.9 | — |
+| bridge_balance, our own (≤ 2 %), at 27 C, extracted | 0.05 | 0.40 | — | 1.25 | — |
+| trim_mode_swing, our own (≤ 250 mV) | 133 | — | — | — | — |
+| ota_recovery, our own (≤ 10 µs) | 8.3 | 11.7, not met | 5.9 | 4.9 | — |
 
 The DC error is judged against the specification's line, whose gain is
 1/(R·C_s·f_s) with the R and C_s of the corner. modulator_dc measures both at
@@ -80,7 +83,20 @@ charge from VREFP per period over VREFP − VCM. It reads 24 periods after a
 density by the charge that the loop filter still holds at the window's ends
 (the loop study's conserved charge, lucimo/density.py). On the loop study's
 model that record resolves the DC error to 0.09 to 0.13 %FS
-(doc/dc_record.txt). LONG_RUN_SENTENCE
+(doc/dc_record.txt). One 528-period run at tt and −0.5 FS
+(`signoff sim` of modulator_dc with periods=528, integrator 1 extracted,
+2026-12-22) reads 0.02 %FS over its whole record, and its 22 windows of 24
+periods, each corrected as scripts/dc_error.py corrects the record, read
+0.12 %FS on average, 0.07 standard deviation, 0.32 at most. The
+same run at +0.5 FS stopped at 11.3 µs with a time step too small, 0.6 ns
+after a sampling edge inside the comparator's step guard, and gave no figure;
+the CI runs end at 5.85 µs.
+
+integrator_rc judges the products of rppd and cmim that the trim code
+restores, R_in (two 100 kOhm units) times C1 and R2 times C2. With the DAC
+running, the input reaches the summing node through R0 + R_p + R0·R_p/R_eq
+(R_p = R1 || R), which is 2R at nominal but also moves with R·C_s·f_s, and
+that part no code can trim (design review, R3 and J3).
 
 The crossings of the specification's ranges (signoff/crossings.toml, every
 block on its schematic, integrator 1 with its drawn wire loads) hold the block
@@ -99,7 +115,7 @@ budgets of the plan:
 | bridge balance at 27 C (≤ 2 %) | 1.19 | 0.51 | 0.79 | same die as ss, -40 C |
 
 Integrator 1 is drawn by layout/integrator1.tcl from the kit's generators
-(layout/README.md) on 0.64 mm² (643 440 µm²). It has zero DRC errors and an
+(layout/README.md) on 0.63 mm² (634 370 µm²). It has zero DRC errors and an
 LVS match, and its planted fault (a C1 unit strapped to the wrong bit) fails
 LVS. `make pex` takes Magic's extraction of it and merges parallel transistors
 and series resistor segments (layout/reduce_pex.py), so that a whole-modulator
@@ -116,8 +132,8 @@ failure log, schematic wire loads and the low common-mode state).
 OTA1's offset is 0.56 mV sigma over five mismatch samples (ota1_offset at tt,
 schematic, `signoff sim` of 2026-12-21), over the plan's 0.4 mV; an earlier
 run had given 0.41 mV, and the difference was not traced. The loop study's
-ideal loop gives 68.4 to 70.3 dB peak SQNR (doc/loop_design.txt), which is no
-model figure.
+drawn loop, with ideal blocks, gives 68.0 to 70.5 dB peak SQNR
+(doc/loop_design.txt), which is no model figure.
 
 ## Running it
 
@@ -136,20 +152,20 @@ Both install the Python packages they need. Only a last line of `SIGNOFF PASS`
 from `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending, which `make check` prints first.
 
-One modulator_dc run at tt, +0.5 FS, took 142 CPU-seconds in that CI run
-(ngspice's rusage: 4 192 accepted and 165 rejected time points, 18 865
+One modulator_dc run at tt, +0.5 FS, took 48 seconds on one core in that CI
+run (ngspice's rusage: 4 203 accepted and 207 rejected time points, 20 473
 iterations, which do not depend on the machine). The longest run is
-trim_mode's, 504 CPU-seconds (21 707 time points, 93 959 iterations). signoff
-labels the rows "on the schematic" because the other blocks are schematics.
-The whole CI run took 19.9 minutes on 8 cores and 98.1 CPU-minutes (97.3 user,
-0.8 system) on an Intel(R) Xeon(R) Processor @ 2.00GHz, while two simulations
-of a scratch study ran beside it on the same machine. An earlier make check
-on a clean clone, before OTA2's change and with the startup, trim_mode and
-ota_recover benches at a 20 ns step, took 14.2 minutes and 73.9 CPU-minutes.
+trim_mode's, 151 seconds (21 767 accepted time points, 95 545 iterations).
+signoff labels the rows "on the schematic" because the other blocks are
+schematics. The whole CI run took 7.1 minutes on 8 cores and 41.2 CPU-minutes
+(40.7 user, 0.5 system, GNU time) on an AMD EPYC machine with nothing else
+running. The CI run of 2026-12-21 on an Intel(R) Xeon(R) Processor @ 2.00GHz,
+with the same time points within 1 %, took 19.9 minutes and 98.1 CPU-minutes,
+and its modulator_dc run at tt 142 CPU-seconds and trim_mode 504, so that
+machine is about 3.3 times slower and stays just inside the 100 CPU-minutes.
 Every run stays under a quarter of its time limit: trim_mode has 45 minutes,
-startup 40, modulator_dc and ota_recover 15, with the CPU time of each run
-well under a quarter of that. A 2-core machine of this speed would need about
-an hour, inside CI's limit of 120 minutes.
+startup 40, modulator_dc and ota_recover 15. A 2-core machine of the slower
+kind would need about an hour, inside CI's limit of 120 minutes.
 
 The block benches build their loads and bias from the blocks' own
 subcircuits (the 100 kOhm unit, the 1 MOhm arm, Rz and the Rg tee in

@@ -10,7 +10,7 @@ is never committed. `make pex` takes Magic's extraction of the block
 `reduce_pex.py`, which merges parallel transistors into one device with m,
 merges each chain of rppd segments into one rppd of the same resistance named
 after its end nets, and sends couplings under 1 fF to ground. That netlist has
-137 MOS, 24 rppd and about 800 capacitors against Magic's 298, 262 and 3707,
+137 MOS, 30 rppd and about 800 capacitors against Magic's 298, 292 and 4004,
 and a whole-modulator run on it costs about what one on the schematic does.
 `signoff run signoff/integrator1.toml` checks DRC and LVS, checks that the
 reduced netlist still matches the schematic, and runs OTA1's loop bench on
@@ -31,7 +31,7 @@ plate to the right on TopMetal1.
 |---|---|
 | clp | the eight C_lp units and the C_s pair |
 | dacn, dacp | DAC transmission gates |
-| res | R0, R1, R, Rz, the tees' 89.9 kOhm shunts, the bridge's resistors |
+| res | R0's halves, R1, R, Rz, the tees' 89.9 kOhm shunts, C_pre, the bridge's resistors |
 | rg | 1 MOhm arms of the tees |
 | c1fix | fixed parts of C1 and of the replicas, C_J |
 | c1r0 to c1r6 | C1 and replica unit array |
@@ -52,10 +52,11 @@ plate and its own low-pass node, only adds to C_s. In the four channels that
 these nets share, and among their trunks, tracks therefore follow a fixed
 order (`order` and `trunks` in `integrator1.tcl`) rather than the net order.
 A DAC or low-pass net sits beside only nets that it reaches anyway through
-R1, R, C_lp or a DAC switch. Each low-pass line also takes the input through
-R0, so its track in the clp channel runs over the whole row. VSS shields separate the rest and run the whole row, and
-blank slots (-) keep the long tracks of the clp channel away from their
-shields. Nets of the channel that are not listed follow in net order.
+R1, R, C_lp or a DAC switch. VSS shields separate the rest and run the whole
+row, and blank slots (-) keep the long tracks of the clp channel away from
+their shields. The low-pass lines have C_lp units at both ends of the clp
+row, so their tracks there run over the whole row. Nets of the channel that
+are not listed follow in net order.
 
 | Channel or trunks | Order, from the row up or from the block outwards |
 |---|---|
@@ -66,7 +67,7 @@ shields. Nets of the channel that are not listed follow in net order.
 
 The rows place the two halves' terminals at different distances from the
 trunks (TOPN's switches sit to the right of TOPP's, for example), so the P
-and N tracks of each pair (LPP and LPN, TOPP and TOPN) run to the
+and N tracks of each pair (MP and MN, LPP and LPN, TOPP and TOPN) run to the
 same far end. The N nets sit higher in the clp, dacn and dacp channels and so
 have longer risers, which is made up by placing the DAC's P trunks outside
 the N ones.
@@ -335,7 +336,8 @@ put tt below 5.5.
 | Replica banks | Two 3 by 5 blocks left and right of C1's ring (`rep_map`), the P replica on the left and the N replica on the right, each bit centred on its block, with an outer ring of their own dummies |
 | C_lp, C_s | One row, P and N units mirrored about its centre |
 | OTA1 input pair | Each device as two halves, crossed over two rows, a dummy at each row end |
-| R0, R1, R, Rz | One row, mirrored about its centre |
+| R0's halves, R1, R, Rz | One row, mirrored about its centre |
+| C_pre | Two units at the end of the resistor row, one in each orientation |
 
 Dummies have every terminal on VSS, so LVS drops them.
 
@@ -378,7 +380,7 @@ run of commit 486ba0f.
 |---|---|
 | DRC errors (kit KLayout deck) | 0 |
 | LVS | match |
-| Area | 632 900 um2 |
+| Area | 634 370 um2 |
 
 OTA1's loop bench (benches/ota1_loop.sp) on the extracted block, against the
 schematic:
@@ -400,9 +402,10 @@ net's total sums every capacitor on it, and a pair reads as, for example:
 
 | Net | Extracted, P / N | Estimate |
 |---|---|---|
-| S1P, S1N | 421 / 431 fF, of which 108 fF between them | 30 fF |
-| XP, XN | 195 / 214 fF | 20 fF |
-| LPP, LPN | 253 / 256 fF | 40 + 10 fF, and 40 fF for the input |
+| S1P, S1N | 425 / 436 fF, of which 108 fF between them | 30 fF |
+| XP, XN | 199 / 217 fF | 20 fF |
+| MP, MN | 86 / 94 fF, of which 22 fF between them | none |
+| LPP, LPN | 265 / 268 fF | 40 + 10 fF, and 40 fF for the input |
 | TOPP, TOPN | 78 / 78 fF | 10 fF |
 | O1P, O1N | 178 / 177 fF, of which 48 fF between them | 10 fF |
 | gp, gn | 129 / 129 fF, of which 40 fF between them | 5 fF |
@@ -415,7 +418,7 @@ Between the DAC nets, in Magic's extraction before the reduction
 | TOPP to TOPN | 0.5 fF |
 | TOPP to LPN, TOPN to LPP | 0.5 fF, 0.5 fF |
 | TOPP to LPP, TOPN to LPN | 25.0 fF, 24.8 fF |
-| LPP to LPN | 41.0 fF |
+| LPP to LPN | 43.3 fF |
 
 Most of the wiring capacitance is the Metal3 tracks and Metal4 trunks that
 run beside each other, or beside a shield, at 1.2 um. Outside the DAC nets
