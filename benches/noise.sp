@@ -9,6 +9,7 @@ Lucimo noise: input noise of integrator 1 from 1 Hz to 50 kHz, an estimate
 .param code=6
 .include circuits/integrator1.sp
 .include circuits/lucimo_core.sp
+.include circuits/lpsc_dac.sp
 .include benches/loop_probe.sp
 
 XI1 VDD 0 VCM IB VINP VINN VREFP VREFN PHI1 PHI1B PHI2 PHI2B PHI1P PHI1PB PHI1N PHI1NB
@@ -53,10 +54,9 @@ EFBN FBN VCM V1N V1P 0.5
 LFBP FBP VINP 1e9
 LFBN FBN VINN 1e9
 
-* replica of the drawn C_s and its top plate's wiring for R_eq at this corner
+* replica of the DAC's C_s with its top plate's wiring, for R_eq at this corner
 * (the switch junctions and charge injection, about 4% more, are left out)
-XCREP CREP 0 cap_cmim w=34.9u l=34.9u
-XCREPW CREP 0 cparasitic c=78f
+XCREP CREP 0 0 lpsc_cs
 VCREP CREP 0 dc 0 ac 1
 
 * The DAC branch is open with its switches static. R_eq = T_s/C_s from each LP
