@@ -217,7 +217,9 @@ nothing covers it yet, the row says so.
        the figures of a copy of ngspice whose retry is corrected (0.3325 %FS
        and 107.7 uW; cm1 6.63 us, cm2 7.43 us), with six corners as with
        fifteen. Every modulator_dc, startup and trim_mode run of the CI run
-       finishes (README). The design failure log keeps the trace.
+       finishes (README); a 528-period modulator_dc run at tt and +0.5 FS
+       stopped at 11.3 us inside the guard's window. The design failure log
+       keeps the traces.
    * - G2
      - OTA2's output common mode follows its differential swing by 20 to
        30 mV; cmfb2_startup at ss_cold is over 25 us.
@@ -244,7 +246,7 @@ nothing covers it yet, the row says so.
        phase margin 69.3 to 75.6 degrees, its common-mode error 0.30 to
        1.03 mV (README). OTA1's loop on the schematic now gives 70.8, 68.0,
        78.1 and 73.4 degrees at tt, ss_cold, ss_hot and ff_hot against
-       69.4, 65.3, 77.5 and 72.3 on the extraction.
+       69.4, 65.4, 77.5 and 72.3 on the extraction (CI run of 419af9a).
    * - G4
      - ota_recover rebuilt the integrators without the Rg tee, C_s, C_lp
        and the bridge, and no row read it.

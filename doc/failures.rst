@@ -823,3 +823,20 @@ at ss_hot 48.5 uVrms (extracted) against 45.5 before, and cmfb2_startup now
 ends at 16.9 us at ff_hot, inside its 20 us. The block is 634 370 um², against
 643 440 before. Untrimmed at R·C = 0.81 and code 7, the loop study's v2 peaks
 at 0.96 V, near its 1 V criterion; with the trimmed code it peaks at 0.42 V.
+
+Long record stopped in the step guard's window
+----------------------------------------------
+A 528-period modulator_dc run at tt and +0.5 FS (`signoff sim` with
+periods=528, integrator 1 extracted, 2026-12-22) stopped at 11.3011 us with
+"timestep too small". A copy that saved the comparator's nodes shows the
+strobe rising 0.4 ns after the clock edge at 11.3005 us. Steps of 6 to 88 ps
+carry the run 0.16 ns into the first stage's regeneration, where the last
+point is accepted. The next step, at most 135 ps to the guard's next corner,
+fails down to the minimum step. v2 was −11 mV at that edge, so the latch had
+a normal input. This matches the stop described under "Newton retries from
+NaN", where the six corners keep each step near 150 ps, so a step of that
+length can still fail. The NaN itself was not seen, because ngspice
+keeps no failed iterate. The same run at −0.5 FS finished (0.02 %FS). No
+fix is kept. The CI runs end at 5.85 us and all finish. A denser guard
+through the first 0.5 ns of regeneration would change every run's time
+points and was not tried.

@@ -89,8 +89,9 @@ model that record resolves the DC error to 0.09 to 0.13 %FS
 periods, each corrected as scripts/dc_error.py corrects the record, read
 0.12 %FS on average, 0.07 standard deviation, 0.32 at most. The
 same run at +0.5 FS stopped at 11.3 µs with a time step too small, 0.6 ns
-after a sampling edge inside the comparator's step guard, and gave no figure;
-the CI runs end at 5.85 µs.
+after a sampling edge inside the comparator's step guard, and gave no figure
+(design failure log, long record stopped in the step guard's window); the CI
+runs end at 5.85 µs.
 
 integrator_rc judges the products of rppd and cmim that the trim code
 restores, R_in (two 100 kOhm units) times C1 and R2 times C2. With the DAC
@@ -122,7 +123,7 @@ and series resistor segments (layout/reduce_pex.py), so that a whole-modulator
 run on the drawn block costs about what one on the schematic does. The
 configuration of the locked rows simulates that netlist, and
 signoff/integrator1.toml checks the layout and runs OTA1's loop on it at tt,
-ss_cold and ff_hot (69.4, 65.3 and 72.3°). Every estimated wire load of integrator 1's
+ss_cold and ff_hot (69.4, 65.4 and 72.3°). Every estimated wire load of integrator 1's
 schematic is the net's wiring capacitance in Magic's extraction of the drawn
 block, so the crossings and the block benches see the drawn loads (design
 failure log, schematic wire loads and the low common-mode state).

@@ -387,8 +387,8 @@ schematic:
 
 | Corner | Phase margin, extracted | Phase margin, schematic | Crossover, extracted | Crossover, schematic |
 |---|---|---|---|---|
-| tt | 69.4 deg | 71.2 deg | 3.80 MHz | 6.30 MHz |
-| ss_cold | 65.3 deg | 61.1 deg | 4.73 MHz | 7.99 MHz |
+| tt | 69.4 deg | 71.2 deg | 3.79 MHz | 6.30 MHz |
+| ss_cold | 65.4 deg | 61.1 deg | 4.72 MHz | 7.99 MHz |
 | ff_hot | 72.3 deg | 81.7 deg | 2.78 MHz | 4.16 MHz |
 
 The crossover falls by about a third because the wiring adds to the summing
